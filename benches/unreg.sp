@@ -1,0 +1,8 @@
+withy-pump unregulated, from VOUT at 2.7 V
+.include ../cells/withy_pump.spice
+.param iload=100u regdis=1 vin_start={vdd} tramp=1n ten=20n
+.include fixture.spice
+.ic v(vout)=2.7
+.tran 1n 10u
+.include waves.spice
+.end

@@ -1,0 +1,21 @@
+* auxiliary cross-coupled pump, gate drive for the main nmos switches
+.subckt auxpump PA2 PB2 GA GB VIN VSS
+
+* cross-coupled pair, each in its own p-well at VIN inside the deep n-well
+* 6 um keeps the 3.6 pF recharge near 4 ns at ss, 125 C (about 1 kohm)
+xmn3 GA GB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmn4 GB GA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* flying capacitors, top plate first
+* 3.6 pf against about 0.12 pF of gate and wiring keeps GA and GB within 4% of 2*VIN
+xcc1 GA PA2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xcc2 GB PB2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+
+* estimated wire loads
+* met3 bottom plates to substrate: 1800 um2 at 12.4 aF/um2 plus 240 um at 41 aF/um
+cbottom_a PA2 VSS 32f
+cbottom_b PB2 VSS 32f
+* top plates to the switch gates
+ctop_a GA VSS 15f
+ctop_b GB VSS 15f
+.ends auxpump

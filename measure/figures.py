@@ -1,0 +1,160 @@
+import numpy as np
+
+from . import MeasureError
+from .waves import average, crossings, integral
+
+# forward bias is V(anode) - V(cathode) for each well junction of the core
+JUNCTIONS = [
+    ("pwa", "va"), ("pwa", "vin"), ("pwb", "vb"), ("pwb", "vin"),
+    ("vin", "ga"), ("vin", "gb"), ("vin", "bx"), ("vin", "by"), ("vin", "bza"), ("vin", "bzb"),
+    ("va", "nw"), ("vb", "nw"), ("vout", "nw"), ("bx", "nw"), ("by", "nw"),
+]
+
+# a pair (X, Y) must never be active together; the dead time runs from X leaving to Y entering
+DEAD_TIME_PAIRS = [
+    (("ga", 1), ("pa1", 1)), (("pa1", 1), ("ga", 1)),
+    (("gb", 1), ("pb1", 1)), (("pb1", 1), ("gb", 1)),
+    (("pa1", 0), ("pb1", 0)), (("pb1", 0), ("pa1", 0)),
+    (("ga", 1), ("gb", 1)), (("gb", 1), ("ga", 1)),
+]
+
+SETTLED_CYCLES_V = 2e-3
+SETTLED_PERIODS_V = 5e-3
+
+
+def midpoint(values):
+    low, high = np.percentile(values, [1, 99])
+    if high - low < 0.1:
+        raise MeasureError("a node that should switch has no swing")
+    return (low + high) / 2
+
+
+def edges(waves, name, direction, start=None, stop=None):
+    time, values = waves.time, waves[name]
+    found = crossings(time, values, midpoint(values), direction)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    return found[(found >= start) & (found <= stop)]
+
+
+def clock_cycles(waves, start, stop):
+    """Whole CLK periods (rising edge to rising edge) inside the window."""
+    rising = edges(waves, "clk", +1, start, stop)
+    return list(zip(rising[:-1], rising[1:]))
+
+
+def regulation_periods(waves, start):
+    """Whole regulation periods (SKIP falling to SKIP falling) from start to the end of the run."""
+    skip = waves["skip"]
+    if np.ptp(skip) < 0.5 * np.max(waves["vin"]):
+        raise MeasureError("SKIP never toggles, so the run holds no regulation period")
+    falling = edges(waves, "skip", -1, start)
+    periods = list(zip(falling[:-1], falling[1:]))
+    if len(periods) < 2:
+        raise MeasureError(f"the window holds {len(periods)} whole regulation period(s), two are needed")
+    return periods
+
+
+def check_settled(waves, spans, limit, what):
+    means = [average(waves.time, waves["vout"], begin, end) for begin, end in spans]
+    half = len(means) // 2
+    early, late = np.mean(means[:half]), np.mean(means[half:])
+    if abs(late - early) > limit:
+        raise MeasureError(f"VOUT is not settled: the {what} means differ by {1e3 * abs(late - early):.1f} mV")
+
+
+def vout_statistics(waves, spans):
+    begin, end = spans[0][0], spans[-1][1]
+    inside = (waves.time >= begin) & (waves.time <= end)
+    vout = waves["vout"][inside]
+    return {
+        "vout_avg": average(waves.time, waves["vout"], begin, end),
+        "vout_min": float(vout.min()),
+        "vout_max": float(vout.max()),
+        "ripple_mv": 1e3 * float(vout.max() - vout.min()),
+    }
+
+
+def unregulated_vout_min(waves, cycles_kept=20):
+    cycles = clock_cycles(waves, waves.time[0], waves.time[-1])[-cycles_kept:]
+    if len(cycles) < cycles_kept:
+        raise MeasureError(f"the run holds fewer than {cycles_kept} whole clock cycles")
+    last = [average(waves.time, waves["vout"], begin, end) for begin, end in cycles[-2:]]
+    if abs(last[1] - last[0]) > SETTLED_CYCLES_V:
+        raise MeasureError(f"VOUT is not settled: the last two cycle means differ by {1e3 * abs(last[1] - last[0]):.1f} mV")
+    inside = (waves.time >= cycles[0][0]) & (waves.time <= cycles[-1][1])
+    return float(waves["vout"][inside].min()), cycles
+
+
+def input_power(waves):
+    return waves["vin"] * waves["iin"] + waves["vbias"] * waves["ibias"] + waves["clk"] * waves["iclk"]
+
+
+def efficiency_pct(waves, begin, end):
+    """Load energy over the energy into VIN, IBIAS and CLK. The sink's own current gives the load
+    energy, which is the output energy less the load capacitor's change of stored energy."""
+    load = integral(waves.time, waves["vout"] * waves["isink"], begin, end)
+    supplied = integral(waves.time, input_power(waves), begin, end)
+    if supplied <= 0 or load < 0:
+        raise MeasureError("the energies have the wrong sign")
+    return 100 * load / supplied
+
+
+def input_current_ua(waves, begin, end):
+    return 1e6 * (average(waves.time, waves["iin"], begin, end) + average(waves.time, waves["ibias"], begin, end))
+
+
+def reverse_pct(waves, begin, end):
+    """Worst pumping cycle: charge against the main switches' forward direction over the charge delivered.
+    The currents imna, imnb, impa, impb are positive in each switch's forward direction."""
+    switches = ["imna", "imnb", "impa", "impb"]
+    cycles = clock_cycles(waves, begin, end)
+    if not cycles:
+        raise MeasureError("the window holds no whole clock cycle")
+    clkg_edges = np.concatenate([edges(waves, "clkg", +1), edges(waves, "clkg", -1)])
+    worst, carried, pumping = 0.0, 0.0, 0
+    for start, stop in cycles:
+        reverse = sum(integral(waves.time, np.maximum(-waves[name], 0.0), start, stop) for name in switches)
+        carried += reverse
+        if not np.any((clkg_edges >= start) & (clkg_edges < stop)):
+            continue
+        delivered = integral(waves.time, waves["impa"] + waves["impb"], start, stop)
+        if delivered <= 0:
+            raise MeasureError(f"a pumping cycle at {start:.4g} s delivered no charge")
+        worst = max(worst, 100 * carried / delivered)
+        carried, pumping = 0.0, pumping + 1
+    if not pumping:
+        raise MeasureError("the window holds no pumping cycle")
+    return worst
+
+
+def dead_time_min_ns(waves, begin, end):
+    """Least dead time over every pair and every entry edge in the window, at 50% of each node's swing."""
+    least = np.inf
+    for (leaving, leaving_level), (entering, entering_level) in DEAD_TIME_PAIRS:
+        leave = edges(waves, leaving, -1 if leaving_level else +1)
+        enter = edges(waves, entering, +1 if entering_level else -1, begin, end)
+        if not len(enter) or not len(leave):
+            raise MeasureError(f"no {entering} or {leaving} edge in the window")
+        for moment in enter:
+            nearest = leave[np.argmin(np.abs(leave - moment))]
+            if abs(nearest - moment) > 25e-9:
+                raise MeasureError(f"{entering} switched at {moment:.4g} s with no {leaving} edge within 25 ns")
+            least = min(least, moment - nearest)
+    return 1e9 * least
+
+
+def t90_us(waves, final):
+    rising = edges(waves, "en", +1)
+    if not len(rising):
+        raise MeasureError("EN never rises")
+    start = rising[0]
+    reach = crossings(waves.time, waves["vout"], 0.9 * final, +1)
+    reach = reach[reach > start]
+    if not len(reach):
+        raise MeasureError("VOUT never reaches 90% of its final value")
+    return 1e6 * (reach[0] - start)
+
+
+def well_forward_mv(waves):
+    return 1e3 * max(float(np.max(waves[anode] - waves[cathode])) for anode, cathode in JUNCTIONS)

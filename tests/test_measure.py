@@ -1,0 +1,274 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import synthetic
+
+from measure import MeasureError, figures
+from measure.__main__ import main
+from measure.waves import Waves, read
+
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+
+
+def waves_of(time, columns):
+    return Waves({"time": time, **columns})
+
+
+def timebase(stop, step=0.05 * NS):
+    return np.arange(0, stop, step)
+
+
+# reading
+
+@pytest.mark.parametrize("name", ["garbled_row.txt", "no_header.txt", "short_row.txt", "time_backwards.txt",
+                                  "not_a_number.txt", "empty.txt", "absent.txt"])
+def test_bad_file_fails(name):
+    with pytest.raises(MeasureError):
+        read(CASES / name)
+
+
+def test_missing_vector_fails(tmp_path):
+    time = timebase(10 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, synthetic.quiet(time))
+    assert read(path, needed=["vout"])["vout"][0] == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        read(path, needed=["vout", "nothere"])
+
+
+def test_command_fails_on_garbled_file(capsys):
+    assert main(["reg", "--file", str(CASES / "garbled_row.txt")]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+# efficiency
+
+def powered(time, iin=200e-6, iclk=10e-6, isink=100e-6):
+    columns = synthetic.quiet(time)
+    columns.update(iin=iin + 0 * time, ibias=2e-6 + 0 * time, iclk=iclk + 0 * time, isink=isink + 0 * time,
+                   clk=synthetic.square(time, 10 * NS, 1.8))
+    return columns
+
+
+def test_efficiency_known_answer():
+    time = timebase(1.02e-6)
+    waves = waves_of(time, powered(time))
+    # load 300 uW; VIN 360 uW, IBIAS 1.2 uW, CLK about half of 1.8 V times 10 uA
+    clock = np.mean(waves["clk"][(time >= 10 * NS) & (time < 1010 * NS)]) * 10e-6
+    expected = 100 * 300e-6 / (360e-6 + 1.2e-6 + clock)
+    assert figures.efficiency_pct(waves, 10 * NS, 1010 * NS) == pytest.approx(expected, rel=2e-3)
+    assert 80.5 < expected < 81.5
+
+
+def test_efficiency_rejects_a_wrong_sign():
+    time = timebase(1.01e-6)
+    with pytest.raises(MeasureError):
+        figures.efficiency_pct(waves_of(time, powered(time, iin=-200e-6, iclk=0)), 10 * NS, 1010 * NS)
+
+
+def test_efficiency_rejects_a_window_outside_the_run():
+    time = timebase(0.5e-6)
+    with pytest.raises(MeasureError):
+        figures.efficiency_pct(waves_of(time, powered(time)), 10 * NS, 1010 * NS)
+
+
+# reverse charge
+
+def pumping(time, reverse, skipped=()):
+    """Each pumped half-period delivers 20 pC through MPA or MPB. reverse maps a cycle to (switch, charge)."""
+    columns = synthetic.quiet(time)
+    columns["clk"] = synthetic.square(time, 10 * NS, 1.8)
+    transitions, state = [], 0
+    for cycle in range(int((time[-1] - 10 * NS) / synthetic.PERIOD)):
+        begin = 10 * NS + cycle * synthetic.PERIOD
+        if cycle in skipped:
+            continue
+        for half, switch in ((0, "impa"), (1, "impb")):
+            edge = begin + half * synthetic.PERIOD / 2
+            state = 1 - state
+            transitions.append((edge + 2 * NS, state))
+            columns[switch] = columns[switch] + synthetic.pulse(time, edge + 10 * NS, edge + 30 * NS, 1e-3)
+    columns["clkg"] = synthetic.steps(time, transitions, 0, 1.8, 0.5 * NS)
+    for cycle, (switch, charge) in reverse.items():
+        begin = 10 * NS + cycle * synthetic.PERIOD
+        columns[switch] = columns[switch] - synthetic.pulse(time, begin + 40 * NS, begin + 42 * NS, charge / (2 * NS))
+    return columns
+
+
+def test_reverse_known_answer():
+    time = timebase(0.81e-6)
+    waves = waves_of(time, pumping(time, {3: ("imna", 0.4e-12)}))
+    assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [{2: ("imna", 0.4e-12), 5: ("impb", 1.2e-12)},
+                                   {2: ("impb", 1.2e-12), 5: ("imna", 0.4e-12)}])
+def test_reverse_takes_the_worst_cycle_in_either_order(order):
+    time = timebase(0.81e-6)
+    waves = waves_of(time, pumping(time, order))
+    # charge delivered is net of the reverse charge through MPB in that cycle
+    expected = 100 * 1.2 / (40 - 1.2)
+    assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == pytest.approx(expected, rel=0.01)
+
+
+def test_reverse_in_a_skipped_cycle_counts_in_the_next_pumping_cycle():
+    time = timebase(0.81e-6)
+    waves = waves_of(time, pumping(time, {4: ("imnb", 0.4e-12), 5: ("imnb", 1.2e-12)}, skipped={4}))
+    assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == pytest.approx(4.0, rel=0.02)
+
+
+def test_reverse_needs_a_pumping_cycle():
+    time = timebase(0.81e-6)
+    waves = waves_of(time, pumping(time, {}, skipped=set(range(8))))
+    with pytest.raises(MeasureError):
+        figures.reverse_pct(waves, 10 * NS, 810 * NS)
+
+
+# dead time
+
+def phased(time, dead):
+    columns = synthetic.quiet(time)
+    columns.update(synthetic.phases(time, dead))
+    return waves_of(time, columns)
+
+
+def test_dead_time_known_answer():
+    time = timebase(0.6e-6)
+    dead = (1.0 * NS, 1.5 * NS, 2.0 * NS, 1.2 * NS, 0.8 * NS, 2.5 * NS)
+    assert figures.dead_time_min_ns(phased(time, dead), 100 * NS, 500 * NS) == pytest.approx(0.8, abs=0.01)
+
+
+def test_dead_time_of_an_overlap_is_negative():
+    time = timebase(0.6e-6)
+    dead = (1.0 * NS, -0.5 * NS, 2.0 * NS, 1.2 * NS, 0.9 * NS, 2.5 * NS)
+    assert figures.dead_time_min_ns(phased(time, dead), 100 * NS, 500 * NS) == pytest.approx(-0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, later", [(0.6, 0.9), (0.9, 0.6)])
+def test_dead_time_takes_the_least_in_either_order(first, later):
+    time = timebase(0.6e-6)
+    sequences = [(1.0 * NS, first * NS, 2.0 * NS, 1.2 * NS, 1.1 * NS, 2.5 * NS)] * 3 + \
+                [(1.0 * NS, 1.5 * NS, 2.0 * NS, 1.2 * NS, later * NS, 2.5 * NS)] * 3
+    assert figures.dead_time_min_ns(phased(time, sequences), 100 * NS, 590 * NS) == pytest.approx(0.6, abs=0.01)
+
+
+def test_dead_time_fails_without_a_partner_edge():
+    time = timebase(0.6e-6)
+    columns = synthetic.quiet(time)
+    columns.update(synthetic.phases(time, (1 * NS,) * 6))
+    columns["gb"] = 1.8 + 0 * time
+    with pytest.raises(MeasureError):
+        figures.dead_time_min_ns(waves_of(time, columns), 100 * NS, 500 * NS)
+
+
+# regulation periods and VOUT
+
+def regulating(time, periods, drift=0.0, period=1e-6):
+    """SKIP falls at k * period + 0.1 us; VOUT rises 40 mV while pumping (a quarter period), then falls."""
+    columns = synthetic.quiet(time)
+    transitions = []
+    for k in range(periods):
+        transitions += [(k * period + 0.1e-6, 0), (k * period + 0.35e-6, 1)]
+    columns["skip"] = synthetic.steps(time, [(-NS, 1)] + transitions, 0, 1.8, NS)
+    phase = np.mod(time - 0.1e-6, period) / period
+    triangle = np.where(phase < 0.25, phase / 0.25, (1 - phase) / 0.75)
+    columns["vout"] = 2.98 + 0.04 * triangle + drift * (time / period)
+    return waves_of(time, columns)
+
+
+def test_vout_statistics_known_answer():
+    time = timebase(4.2e-6, 1 * NS)
+    waves = regulating(time, 5)
+    periods = figures.regulation_periods(waves, 0)
+    assert len(periods) == 4
+    stats = figures.vout_statistics(waves, periods)
+    assert stats["vout_avg"] == pytest.approx(3.0, abs=0.2e-3)
+    assert stats["ripple_mv"] == pytest.approx(40, abs=0.2)
+    assert stats["vout_min"] == pytest.approx(2.98, abs=0.2e-3)
+
+
+def test_one_regulation_period_fails():
+    time = timebase(2.2e-6, 1 * NS)
+    with pytest.raises(MeasureError):
+        figures.regulation_periods(regulating(time, 3), 0.5e-6)
+
+
+def test_a_rail_that_never_skips_holds_no_period():
+    time = timebase(2.2e-6, 1 * NS)
+    columns = synthetic.quiet(time)
+    with pytest.raises(MeasureError):
+        figures.regulation_periods(waves_of(time, columns), 0)
+
+
+def test_unsettled_regulation_fails():
+    time = timebase(6.2e-6, 1 * NS)
+    waves = regulating(time, 7, drift=8e-3)
+    periods = figures.regulation_periods(waves, 0)
+    with pytest.raises(MeasureError):
+        figures.check_settled(waves, periods, figures.SETTLED_PERIODS_V, "regulation period")
+    figures.check_settled(regulating(time, 7), periods, figures.SETTLED_PERIODS_V, "regulation period")
+
+
+def unregulated(time, drift):
+    columns = synthetic.quiet(time)
+    columns["clk"] = synthetic.square(time, 10 * NS, 1.8)
+    ripple = np.mod(time - 10 * NS, 50 * NS) / (50 * NS)
+    columns["vout"] = 2.95 - 0.01 * ripple + drift * time / synthetic.PERIOD
+    return waves_of(time, columns)
+
+
+def test_unregulated_vout_min_known_answer():
+    time = timebase(2.52e-6, 0.1 * NS)
+    vout_min, cycles = figures.unregulated_vout_min(unregulated(time, 0.0))
+    assert len(cycles) == 20
+    assert vout_min == pytest.approx(2.94, abs=0.5e-3)
+
+
+def test_unsettled_unregulated_vout_fails():
+    time = timebase(2.52e-6, 0.1 * NS)
+    with pytest.raises(MeasureError):
+        figures.unregulated_vout_min(unregulated(time, -3e-3))
+
+
+def test_unregulated_run_too_short_fails():
+    time = timebase(1.0e-6, 0.1 * NS)
+    with pytest.raises(MeasureError):
+        figures.unregulated_vout_min(unregulated(time, 0.0))
+
+
+# start-up
+
+def test_t90_known_answer():
+    time = timebase(12e-6, 2 * NS)
+    columns = synthetic.quiet(time)
+    columns["en"] = synthetic.steps(time, [(1e-6, 1)], 0, 1.8, 1 * NS)
+    start = 1e-6 + 0.5 * NS
+    columns["vout"] = np.where(time > start, 3.0 * (1 - np.exp(-(time - start) / 1e-6)), 0)
+    assert figures.t90_us(waves_of(time, columns), 3.0) == pytest.approx(math.log(10), abs=5e-3)
+
+
+def test_t90_fails_when_vout_never_gets_there():
+    time = timebase(12e-6, 2 * NS)
+    columns = synthetic.quiet(time, vout=2.0)
+    columns["en"] = synthetic.steps(time, [(1e-6, 1)], 0, 1.8, 1 * NS)
+    with pytest.raises(MeasureError):
+        figures.t90_us(waves_of(time, columns), 3.0)
+
+
+# wells
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.1), (0.1, 0.25)])
+def test_well_forward_takes_the_worst_junction(first, second):
+    time = timebase(100 * NS)
+    columns = synthetic.quiet(time)
+    columns["pwa"] = columns["pwa"] + synthetic.pulse(time, 20 * NS, 22 * NS, first)
+    columns["va"] = columns["va"] + synthetic.pulse(time, 60 * NS, 62 * NS, 1.8 + second)
+    assert figures.well_forward_mv(waves_of(time, columns)) == pytest.approx(250, abs=1)
+
+
+def test_well_forward_reads_reverse_bias_as_negative():
+    time = timebase(100 * NS)
+    assert figures.well_forward_mv(waves_of(time, synthetic.quiet(time))) == pytest.approx(0, abs=1e-6)
