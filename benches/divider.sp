@@ -13,4 +13,5 @@ cgate vfb 0 5f
 .meas tran vout_final find v(vout) at=399n
 .meas tran ratio param='tap_final/vout_final'
 .meas tran step_reached_pct param='100*(tap_20ns-tap_before)/(tap_final-tap_before)'
+.meas tran step_error_pct param='abs(step_reached_pct-100)'
 .end

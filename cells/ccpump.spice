@@ -24,10 +24,12 @@ xcb VB PB1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 * switch is gated from a local bootstrap that is high exactly while the bottom
 * plate is low. Gating it from the other plate shorts the plate to VIN through
 * both switches while both plates are high, and lifts the well above VIN.
+* the plate-side switch is 4 um so the well follows a plate edge of 0.15 ns
+* within about 50 ps (the well is about 50 fF)
 xmwa_in PWA VA VIN PWA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwa_plate PWA BZA VA PWA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwa_plate PWA BZA VA PWA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmwb_in PWB VB VIN PWB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwb_plate PWB BZB VB PWB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwb_plate PWB BZB VB PWB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * well-switch bootstrap, VIN to 2*VIN while the bottom plate is low
 * the inverters see only a 50 fF plate, so their delay stays under 100 ps
@@ -37,23 +39,23 @@ xpib NPB1 PB1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xnib NPB1 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcza BZA NPA1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xczb BZB NPB1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xmza BZA BX VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmzb BZB BY VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmza BZA BX VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmzb BZB BY VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bulk doubler for the pmos wells
 * a small doubler of its own on PA1 and PB1 holds NW at 2*VIN with no path to
 * VOUT. A well that followed VOUT would sit below a boosted plate at every
 * restart and forward-bias the plate junction.
 * the nmos are gated from GA and GB, so they never conduct while both plates are high
-xmn5 BX GA VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn6 BY GB VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp5 NW BY BX NW sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp6 NW BX BY NW sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.3 pF against about 10 fF of switches keeps BX and BY within 3% of 2*VIN
-xcx BX PA1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcy BY PB1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 1 pF caps against a 0.3 pF hold bring NW to 2*VIN within a few cycles of the first boost
+xmn5 BX GA VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn6 BY GB VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5 NW BY BX NW sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 NW BX BY NW sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx BX PA1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcy BY PB1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * well hold capacitor, bottom plate on VSS
-xcw NW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcw NW VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * estimated wire and junction loads
 * met3 bottom plates to substrate: 14400 um2 at 12.4 aF/um2 plus 1920 um at 41 aF/um

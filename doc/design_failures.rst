@@ -51,3 +51,62 @@ The ``reg``, ``unreg`` and ``idle`` benches start from an operating point with V
 was 1.1 V at tt, all of it in the first 0.5 us. Fix: these three benches read the well figure
 over their measurement window. The ``startup`` and ``light`` benches, which start from 0 V, read
 it over the whole run.
+
+Well junctions forward-biased at power-up
+-----------------------------------------
+
+In the ``startup`` bench (every node at 0 V, VIN ramped in 100 ns, EN 200 ns later) the first cut
+showed two faults at tt, 1.62 V. The small NMOS of the auxiliary pair, the bulk doubler and the
+bootstraps sat in p-wells at VIN, and while VIN ramped their n+ nodes (GA, GB, BX, BY), held low by
+their capacitors, were up to 1.1 V below the well. The bulk doubler, with 0.3 pF capacitors against
+a 1 pF hold capacitor, took about 500 ns to lift NW, and during that time the boosted plates stood
+up to 1.2 V above it (VA over NW for 372 ns above 0.3 V).
+
+Fix: the small NMOS have their bodies on VSS, where no junction can forward-bias as long as its n+
+node stays above ground; the auxiliary pair grew from 6 to 18 um to make up for the body effect.
+The bulk doubler has 1 pF capacitors, 4 um PMOS and a 0.3 pF hold capacitor, and NW now reaches
+2*VIN about 150 ns after the first boost. Plates above NW by more than 0.3 V now last about 10 ns
+in that run.
+
+Still open: while EN is low after power-up, the plate on the boosted side sits about 0.45 to
+0.65 V above the floating NW, and the first boost still lifts VA above NW by 0.95 V for a few
+nanoseconds. The well_forward_startup row stays on the pending list.
+
+Missed clock edges from a coarse time step
+------------------------------------------
+
+With ``.tran 1n`` and no maximum step, one mismatch sample of ``unreg`` at slow_cold lost 44 CLKG
+edges in 10 us although regulation was disabled, and VOUT failed the 2 mV settling check. The same
+sample with a 0.1 ns maximum step toggled at every edge and gave 3.0072 V. The skip controller's
+flip-flops were stepped over, so the missed edges came from the simulator, not the circuit. A
+0.25 ns maximum step gave the same figures as 0.1 ns on samples 1 to 4. Fix: the whole-circuit
+benches set a 0.25 ns maximum step, and the ``unreg`` figures fail when any CLKG
+half-period in the window differs from 50 ns by more than 2 ns.
+
+P-well lag behind fast plate edges
+----------------------------------
+
+The plate edges at PA1 and PB1 take about 0.15 ns, since a plate drives only its parasitics while
+both of its switches are off. The main p-well follows through its bootstrapped switch about 60 ps
+late. Three sizes were tried in the ``light`` bench at tt, 1.98 V, 10 uA, reading the well figure
+from the first restart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate-side switch
+     - VIN-side switch
+     - Worst forward bias
+   * - 1 um
+     - 1 um
+     - 382 mV
+   * - 4 um
+     - 1 um
+     - 340 mV
+   * - 4 um
+     - 4 um
+     - 341 mV
+
+The 4 um plate-side switch is kept. The remaining peak lasts under 0.5 ns, at the rising edge,
+where the switch turns off only once the bootstrap inverter has seen PA1 rise. The
+well_forward_light row stays on the pending list.

@@ -89,4 +89,6 @@ says.
      - Risk to efficiency and substrate injection against silicon
      - The bulk node is held by a small doubler of its own on PA1 and PB1, with no path to VOUT,
        so it stays near 2*VIN through transfers and skips.
-     - ``light`` bench at every corner, row well_forward_light (at most 300 mV, 1.98 V, 10 uA).
+     - Shown on the plan's circuit with the ``light`` bench at tt, 1.98 V, 10 uA: after each
+       restart the boosted plate stood 0.65 V above the bulk node (3.91 V against 3.26 V). With
+       the fix, the ``light`` bench at every corner, row well_forward_light (at most 300 mV).

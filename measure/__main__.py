@@ -22,6 +22,7 @@ SWITCH_CURRENTS = ["imna", "imnb", "impa", "impb"]
 def unregulated(waves, after):
     vout_min, cycles = figures.unregulated_vout_min(waves)
     begin, end = cycles[0][0], cycles[-1][1]
+    figures.check_every_half_period(waves, begin, end)
     return {"vout_min": vout_min, "dead_time_min_ns": figures.dead_time_min_ns(waves, begin, end)}, begin
 
 
@@ -55,7 +56,7 @@ def startup(waves, after):
 def light(waves, after):
     periods = figures.regulation_periods(waves, after)
     stats = figures.vout_statistics(waves, [(periods[0][0], waves.time[-1])])
-    return {"vout_min": stats["vout_min"], "vout_max": float(waves["vout"].max()), "periods": len(periods)}, waves.time[0]
+    return {"vout_min": stats["vout_min"], "vout_max": float(waves["vout"].max()), "periods": len(periods)}, periods[0][0]
 
 
 def idle(waves, after):

@@ -3,10 +3,11 @@ import numpy as np
 from . import MeasureError
 from .waves import average, crossings, integral
 
-# forward bias is V(anode) - V(cathode) for each well junction of the core
+# forward bias is V(anode) - V(cathode) for each well junction of the core; "ground" is VSS, the
+# body of the small nmos on GA, GB, BX, BY, BZA and BZB
 JUNCTIONS = [
     ("pwa", "va"), ("pwa", "vin"), ("pwb", "vb"), ("pwb", "vin"),
-    ("vin", "ga"), ("vin", "gb"), ("vin", "bx"), ("vin", "by"), ("vin", "bza"), ("vin", "bzb"),
+    ("ground", "ga"), ("ground", "gb"), ("ground", "bx"), ("ground", "by"), ("ground", "bza"), ("ground", "bzb"),
     ("va", "nw"), ("vb", "nw"), ("vout", "nw"), ("bx", "nw"), ("by", "nw"),
 ]
 
@@ -22,18 +23,20 @@ SETTLED_CYCLES_V = 2e-3
 SETTLED_PERIODS_V = 5e-3
 
 
-def midpoint(values):
-    low, high = np.percentile(values, [1, 99])
+def midpoint(values, name):
+    low, high = float(values.min()), float(values.max())
     if high - low < 0.1:
-        raise MeasureError("a node that should switch has no swing")
+        raise MeasureError(f"{name} should switch but has no swing")
     return (low + high) / 2
 
 
 def edges(waves, name, direction, start=None, stop=None):
+    """Crossings of the 50% level of the node's own swing, both taken inside the window."""
     time, values = waves.time, waves[name]
-    found = crossings(time, values, midpoint(values), direction)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    found = crossings(time, values, midpoint(values[inside], name), direction)
     return found[(found >= start) & (found <= stop)]
 
 
@@ -86,6 +89,16 @@ def unregulated_vout_min(waves, cycles_kept=20):
     return float(waves["vout"][inside].min()), cycles
 
 
+def check_every_half_period(waves, begin, end, half=50e-9, tolerance=2e-9):
+    """With regulation disabled CLKG must switch at every CLK edge."""
+    moments = np.sort(np.concatenate([edges(waves, "clkg", +1, begin, end), edges(waves, "clkg", -1, begin, end)]))
+    if len(moments) < 2:
+        raise MeasureError("CLKG does not switch in the window")
+    worst = float(np.max(np.abs(np.diff(moments) - half)))
+    if worst > tolerance:
+        raise MeasureError(f"a CLKG half-period differs from {half * 1e9:g} ns by {worst * 1e9:.1f} ns while regulation is disabled")
+
+
 def input_power(waves):
     return waves["vin"] * waves["iin"] + waves["vbias"] * waves["ibias"] + waves["clk"] * waves["iclk"]
 
@@ -111,7 +124,7 @@ def reverse_pct(waves, begin, end):
     cycles = clock_cycles(waves, begin, end)
     if not cycles:
         raise MeasureError("the window holds no whole clock cycle")
-    clkg_edges = np.concatenate([edges(waves, "clkg", +1), edges(waves, "clkg", -1)])
+    clkg_edges = np.concatenate([edges(waves, "clkg", +1, begin, end), edges(waves, "clkg", -1, begin, end)])
     worst, carried, pumping = 0.0, 0.0, 0
     for start, stop in cycles:
         reverse = sum(integral(waves.time, np.maximum(-waves[name], 0.0), start, stop) for name in switches)
@@ -132,7 +145,7 @@ def dead_time_min_ns(waves, begin, end):
     """Least dead time over every pair and every entry edge in the window, at 50% of each node's swing."""
     least = np.inf
     for (leaving, leaving_level), (entering, entering_level) in DEAD_TIME_PAIRS:
-        leave = edges(waves, leaving, -1 if leaving_level else +1)
+        leave = edges(waves, leaving, -1 if leaving_level else +1, begin - 25e-9, end)
         enter = edges(waves, entering, +1 if entering_level else -1, begin, end)
         if not len(enter) or not len(leave):
             raise MeasureError(f"no {entering} or {leaving} edge in the window")
@@ -157,4 +170,7 @@ def t90_us(waves, final):
 
 
 def well_forward_mv(waves):
-    return 1e3 * max(float(np.max(waves[anode] - waves[cathode])) for anode, cathode in JUNCTIONS)
+    def level(name):
+        return 0 * waves.time if name == "ground" else waves[name]
+
+    return 1e3 * max(float(np.max(level(anode) - level(cathode))) for anode, cathode in JUNCTIONS)

@@ -239,6 +239,29 @@ def test_unregulated_run_too_short_fails():
         figures.unregulated_vout_min(unregulated(time, 0.0))
 
 
+def clocked(time, skipped=()):
+    columns = synthetic.quiet(time)
+    moments = [10 * NS + 2 * NS + k * synthetic.PERIOD / 2 for k in range(int(time[-1] / (synthetic.PERIOD / 2)) - 1)]
+    transitions, state = [], 0
+    for index, moment in enumerate(moments):
+        if index not in skipped:
+            state = 1 - state
+            transitions.append((moment, state))
+    columns["clkg"] = synthetic.steps(time, transitions, 0, 1.8, 0.5 * NS)
+    return waves_of(time, columns)
+
+
+def test_every_half_period_passes_a_steady_clock():
+    time = timebase(1.0e-6, 0.1 * NS)
+    figures.check_every_half_period(clocked(time), 100 * NS, 900 * NS)
+
+
+def test_a_missed_clkg_edge_fails_while_unregulated():
+    time = timebase(1.0e-6, 0.1 * NS)
+    with pytest.raises(MeasureError):
+        figures.check_every_half_period(clocked(time, skipped={9}), 100 * NS, 900 * NS)
+
+
 # start-up
 
 def test_t90_known_answer():

@@ -1,0 +1,73 @@
+# withy-pump
+
+withy-pump is a regulated charge-pump IP on SKY130. It turns the 1.62 to 1.98 V core supply into a
+3.0 V rail that overdrives the g5v0d10v5 NMOS switches of a sensor chip's input multiplexer, and it
+is specified to hold at least 2.8 V at 100 uA from 1.62 V over -40 to 125 C.
+
+The power stage is a cross-coupled doubler with transfer blocking, so it has no reversion loss
+(Kim, Jun and Kong, "CMOS charge pump with transfer blocking technique for no reversion loss and
+relaxed clock timing restriction", IEEE TCAS-II, 2009, as used in "High-Efficiency High Voltage
+Hybrid Charge Pump Design With an Improved Chip Area", IEEE Access, 2021, sections III-B and
+III-C). A four-phase non-overlapping clock drives every main switch on its own phase, and an
+auxiliary pump lifts the NMOS gate drive by VIN. Regulation skips whole clock half-periods: a
+comparator compares the divided rail with a 1.2 V reference, and its decision, sampled on both
+clock edges, freezes the gated clock at its level.
+
+```
+        CLK ──►┌─────────┐ CLKG ┌────────────┐ A1 A2 B1 B2 ┌────────┐ PA1 PB1 ──► bottom plates of CA, CB
+         EN ──►│ skipctl │─────►│ nonoverlap │────────────►│ driver │ PA2 PB2 ──► bottom plates of CC1, CC2
+     REGDIS ──►│         │      │            │◄─ PA1..PB2 ─│ x4     │
+   SKIP ◄──────│         │      └────────────┘             └────────┘
+               └────▲────┘                          ┌─────────┐ GA GB  ┌──────────────┐
+                    │ CMP                           │ auxpump │──────► │ ccpump       │
+  VREF ──►┌────────────┐ VFB ┌─────────┐            │ MN3 MN4 │        │ MNA MNB      │
+ IBIAS ──►│ comparator │◄────│ divider │◄── VOUT ◄──│ CC1 CC2 │        │ MPA MPB      │──► VOUT
+          └────────────┘     └─────────┘            └─────────┘        │ CA CB, wells │
+                                                                       └──────────────┘
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | supply of the power stage, drivers, logic and comparator |
+| VSS | ground | 0 V | |
+| VOUT | output | 3.0 V | the rail, loaded by 500 pF and 0 to 100 uA |
+| CLK | input | 0 or VIN | 10 MHz clock |
+| EN | input | 0 or VIN | enable; low stops the phases and resets the logic |
+| REGDIS | input | 0 or VIN | high disables regulation, so the pump runs every half-period |
+| VREF | input | 1.2 V | reference, a gate input |
+| IBIAS | input | 2 uA | comparator bias, sunk into an NMOS diode |
+| SKIP | output | 0 or VIN | retimed skip state |
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the main
+job (it installs what it uses, runs the tests and signs off every configuration); the second
+installs the test dependencies and passes the tests:
+
+```
+bash .ci/run
+make test
+```
+
+The project needs `signoff`, the sign-off command installed on the machine. Its verdict is the last
+line of `signoff run signoff/withy_pump.toml`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure stands on the pending list, `signoff/pending`, which CI prints. ngspice,
+the SKY130 PDK under `$PDK_ROOT` and Python 3 with NumPy come with the machine; pytest is installed
+from PyPI by `make test`.
+
+While designing, one bench runs at one corner with `make sim BENCH=reg CORNER=tt`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block; `withy_pump.spice` is the top level |
+| `benches/` | ngspice decks, one for each group of rows and one for each block |
+| `measure/` | the figures computed from the benches' waveforms, and the switch probes of `reg` |
+| `tests/` | tests of `measure/` on synthetic waveforms (`cases/`), and planted faults (`faults/`) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the notes on design failures |
