@@ -3,6 +3,6 @@ withy-pump regulated with no load, from VOUT at 3.0 V
 .param iload=0 regdis=0 vin_start={vdd} tramp=1n ten=20n
 .include fixture.spice
 .ic v(vout)=3.0
-.tran 1n 100u 0 0.25n
+.tran 1n 40u 0 0.25n
 .include waves.spice
 .end

@@ -1,7 +1,7 @@
 * cross-coupled doubler with transfer blocking, after "CMOS charge pump with
 * transfer blocking technique for no reversion loss and relaxed clock timing
 * restriction" (Kim, Jun and Kong, IEEE TCAS-II, 2009)
-.subckt ccpump PA1 PB1 GA GB VOUT VIN VSS
+.subckt ccpump PA1 PB1 A1 B1 GA GB VOUT VIN VSS
 
 * recharge switches, gated from the auxiliary pump
 * 36 um gives about 250 ohm at ss, 125 C with GA near 2*VIN (budget 300 ohm)
@@ -32,11 +32,17 @@ xmwb_in PWB VB VIN PWB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmwb_plate PWB BZB VB PWB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * well-switch bootstrap, VIN to 2*VIN while the bottom plate is low
-* the inverters see only a 50 fF plate, so their delay stays under 100 ps
-xpia NPA1 PA1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnia NPA1 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpib NPB1 PB1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnib NPB1 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a nor of the plate's driver input and the plate itself: the driver input
+* leads the plate, so the switch is off before the plate rises, and the strong
+* series pfets turn it on as soon as the plate starts to fall
+xpna1 npa_mid A1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpna2 NPA1 PA1 npa_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnna1 NPA1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnna2 NPA1 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnb1 npb_mid B1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpnb2 NPB1 PB1 npb_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnnb1 NPB1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnnb2 NPB1 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcza BZA NPA1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xczb BZB NPB1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmza BZA BX VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -11,7 +11,7 @@ xdrive_b2 B2 PB2 VIN VSS driver
 
 * power stage
 xaux PA2 PB2 GA GB VIN VSS auxpump
-xcore PA1 PB1 GA GB VOUT VIN VSS ccpump
+xcore PA1 PB1 A1 B1 GA GB VOUT VIN VSS ccpump
 
 * regulation loop
 xdivider VOUT VFB VSS divider

@@ -14,7 +14,8 @@ against the deep n-well, and the plate lost charge to VIN.
 
 Fix: the plate-side switch is gated from a small bootstrap of its own (an inverter on PA1, a 50 fF
 MIM and a recharge NMOS), which is high exactly while PA1 is low. The worst forward bias in the
-power-stage run at tt fell to 0.19 V.
+power-stage run at tt fell to 0.19 V. The inverter later became a NOR of A1 and PA1 (see "P-well
+lag behind fast plate edges").
 
 Dead time too short with plain gates
 ------------------------------------
@@ -106,7 +107,13 @@ from the first restart:
    * - 4 um
      - 4 um
      - 341 mV
+   * - 4 um, bootstrap from NOR(A1, PA1)
+     - 1 um
+     - 305 mV
 
-The 4 um plate-side switch is kept. The remaining peak lasts under 0.5 ns, at the rising edge,
-where the switch turns off only once the bootstrap inverter has seen PA1 rise. The
-well_forward_light row stays on the pending list.
+The third row showed that the peak came at the rising edge, where the switch turned off only once
+the bootstrap inverter had seen PA1 rise. The bootstrap is now a NOR of the plate's driver input
+A1 and the plate itself. A1 leads PA1 by the driver's delay, so the switch is off before the
+plate rises, and strong series PMOS turn it on as soon as PA1 starts to fall. In ``reg`` at
+fast_cold the well figure fell from 337 to 207 mV. The remaining light-load peak lies at the
+falling edge, and the row stays on the pending list.
