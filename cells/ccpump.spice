@@ -4,7 +4,7 @@
 .subckt ccpump PA1 PB1 A1 B1 GA GB VOUT VIN VSS
 
 * recharge switches, gated from the auxiliary pump
-* 36 um gives about 250 ohm at ss, 125 C with GA near 2*VIN (budget 300 ohm)
+* 36 um gives about 175 ohm at ss, 125 C with 1.62 V of drive (budget 300 ohm)
 xmna VA GA VIN PWA sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 xmnb VB GB VIN PWB sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 

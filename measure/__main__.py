@@ -44,7 +44,8 @@ def regulated(waves, after):
 def startup(waves, after):
     """The final value is the mean over the last two regulation periods, or over the last two clock
     cycles where the rail settles below the trip point and never skips after the given time."""
-    if np.ptp(waves["skip"]) > 0.5 * np.max(waves["vin"]) and len(figures.edges(waves, "skip", -1, after)):
+    late = waves.time >= after
+    if np.ptp(waves["skip"][late]) > 0.5 * np.max(waves["vin"]):
         periods = figures.regulation_periods(waves, after)
         final = average(waves.time, waves["vout"], periods[-2][0], periods[-1][1])
     else:

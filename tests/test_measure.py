@@ -273,6 +273,28 @@ def test_t90_known_answer():
     assert figures.t90_us(waves_of(time, columns), 3.0) == pytest.approx(math.log(10), abs=5e-3)
 
 
+def rising_rail(time, skips):
+    """EN rises at 1 us and VOUT settles at 2.95 V with a 1 us time constant; SKIP pulses at the given times."""
+    columns = synthetic.quiet(time, vin=1.62)
+    columns["clk"] = synthetic.square(time, 10 * NS, 1.62)
+    columns["en"] = synthetic.steps(time, [(1e-6, 1)], 0, 1.62, 1 * NS)
+    start = 1e-6 + 0.5 * NS
+    columns["vout"] = np.where(time > start, 2.95 * (1 - np.exp(-(time - start) / 1e-6)), 0)
+    columns["skip"] = synthetic.steps(time, [step for moment in skips for step in ((moment, 1), (moment + 0.2e-6, 0))],
+                                      0, 1.62, 1 * NS)
+    return columns
+
+
+@pytest.mark.parametrize("skips", [[], [3e-6]])
+def test_startup_of_a_rail_that_settles_below_the_trip_point(tmp_path, capsys, skips):
+    time = timebase(20e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, rising_rail(time, skips))
+    assert main(["startup", "--after", "8e-6", "--file", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["t90_us"]) == pytest.approx(math.log(10), abs=0.01)
+
+
 def test_t90_fails_when_vout_never_gets_there():
     time = timebase(12e-6, 2 * NS)
     columns = synthetic.quiet(time, vout=2.0)

@@ -26,7 +26,25 @@ clock edges, freezes the gated clock at its level.
                                                                        └──────────────┘
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
+wire loads, simulated in ngspice), none from an extracted layout or the model, which are not built
+yet. They come from one run of `bash .ci/run` in a clean clone of commit COMMIT, through
+`signoff run signoff/withy_pump.toml`, and each is the worst over the five locked corners (tt;
+ss at 1.62 V, -40 and 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives)
+unless its row names fewer. Where a row sets the supply, it applies at every corner.
+
+TABLE
+
+The verdict of that run is SIGNOFF OPEN: every failure stands on the pending list. Besides the rows
+above, the project's own rows hold each block to its budget (comparator delay below 30 ns at
+10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in 20 ns,
+skip controller function) and hold every well junction of the core below 300 mV of forward bias.
+Two of those well rows are not met yet: at power-up, and for under 0.5 ns after each restart at
+light load. The comparator's offset is taken untrimmed, and a 40-sample mismatch run of its
+bench at tt gave 9.1 mV sigma at VFB, about 23 mV at VOUT. That run is outside CI, and no
+regulated row is run with mismatch yet.
 
 ## Ports
 
