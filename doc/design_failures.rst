@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and fix. Figures are
-from schematic simulations in ngspice at the corner named.
+from ``signoff sim`` runs of the bench named, on the schematic at the corner named, with the
+circuit as it stood at that step. They are not rerun after later changes.
 
 P-well lifted above VIN while both plates are high
 --------------------------------------------------

@@ -30,12 +30,30 @@ clock edges, freezes the gated clock at its level.
 
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, simulated in ngspice), none from an extracted layout or the model, which are not built
-yet. They come from one run of `bash .ci/run` in a clean clone of commit COMMIT, through
-`signoff run signoff/withy_pump.toml`, and each is the worst over the five locked corners (tt;
+yet. They come from one run of `bash .ci/run` in a clean clone of commit 931eb55 (29 minutes
+on 8 cores), through `signoff run signoff/withy_pump.toml`, and each is the worst over the five locked corners (tt;
 ss at 1.62 V, -40 and 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives)
-unless its row names fewer. Where a row sets the supply, it applies at every corner.
+unless its row names fewer. Where a row sets the supply, it applies at every corner. The commits
+after 931eb55 change a comment in `ccpump`, the pending list, this file, and the start-up
+measurement for a case that run does not reach; that measurement gives the same figures on the
+run's own waveforms.
 
-TABLE
+| Row | Limit | Worst over the corners | Where | Status |
+|---|---|---|---|---|
+| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | slow_hot | met |
+| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | fast_hot | met |
+| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % | slow_cold | not met, listed |
+| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | slow_cold | met |
+| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | slow_cold | met |
+| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | slow_cold | met |
+| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | fast_cold | met |
+| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | fast_hot | met |
+| Input current at no load, tt | at most 30 | 11.7003 uA | tt | met |
+| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | tt | met |
+| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | slow_hot | met |
+| Efficiency at tt (stretch) | at least 65 | 75.3712 % | tt | stretch, met |
+| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | fast_hot | stretch, missed |
+| Model against transistors | | not built yet | | open |
 
 The verdict of that run is SIGNOFF OPEN: every failure stands on the pending list. Besides the rows
 above, the project's own rows hold each block to its budget (comparator delay below 30 ns at
@@ -44,7 +62,10 @@ skip controller function) and hold every well junction of the core below 300 mV 
 Two of those well rows are not met yet: at power-up, and for under 0.5 ns after each restart at
 light load. The comparator's offset is taken untrimmed, and a 40-sample mismatch run of its
 bench at tt gave 9.1 mV sigma at VFB, about 23 mV at VOUT. That run is outside CI, and no
-regulated row is run with mismatch yet.
+regulated row is run with mismatch yet. The model, the skip controller's RTL and flow, and the
+drawn core are not built yet, so their rows are open. The planted fault (the divider's
+compensation capacitor sized to the whole tap capacitance) is caught by the divider row at every
+corner.
 
 ## Ports
 
