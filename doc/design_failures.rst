@@ -45,6 +45,23 @@ current of MNA was counted as reverse charge (103% at tt). Fix: the ``reg`` benc
 ``measure.probe``, which finds the four main switches by their nets in the netlist under test
 and puts a 0 V source in series with each outer terminal, so each current keeps its sign.
 
+Trapezoidal ringing in the switch probes
+----------------------------------------
+
+With the probes in place the reverse-charge figure still read 89.7% at tt. The probe currents
+changed sign at every time point, about 0.35 mA through an MNB that was off, which is the
+trapezoidal rule ringing on a loop of capacitors and ideal sources. Fix: every simulation uses
+Gear integration (``method=gear`` in the configuration). The same run then read 0.76%, and a run
+with a five times smaller step agreed within 0.01 points.
+
+Skip controller bench stopped at input steps
+--------------------------------------------
+
+The first ``skipctl`` bench fed EN, REGDIS and CMP from ideal sources, and most runs stopped with
+"timestep too small" at a CMP step. Fix: 100 ohm in series with each of those inputs. With 200 ps
+steps a rising-edge flip-flop also changed state at a falling edge at the fast corners, which
+20 ps steps removed, so that bench uses a 50 ps maximum step.
+
 Well figure read from a forced start
 ------------------------------------
 

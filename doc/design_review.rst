@@ -91,4 +91,7 @@ says.
        so it stays near 2*VIN through transfers and skips.
      - Shown on the plan's circuit with the ``light`` bench at tt, 1.98 V, 10 uA: after each
        restart the boosted plate stood 0.65 V above the bulk node (3.91 V against 3.26 V). With
-       the fix, the ``light`` bench at every corner, row well_forward_light (at most 300 mV).
+       the fix, the ``light`` bench of the clean-clone CI run at commit 931eb55 keeps both plates
+       0.32 to 0.36 V below the bulk node after the first restart at all five corners. Row
+       well_forward_light covers every junction of the core and still misses by up to 19 mV at
+       another junction (the main p-well), which is listed as open.

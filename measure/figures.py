@@ -89,9 +89,14 @@ def unregulated_vout_min(waves, cycles_kept=20):
     return float(waves["vout"][inside].min()), cycles
 
 
+def clkg_edges(waves, begin, end):
+    """Every CLKG edge in the window, rising and falling, in time order."""
+    return np.sort(np.concatenate([edges(waves, "clkg", +1, begin, end), edges(waves, "clkg", -1, begin, end)]))
+
+
 def check_every_half_period(waves, begin, end, half=50e-9, tolerance=2e-9):
     """With regulation disabled CLKG must switch at every CLK edge."""
-    moments = np.sort(np.concatenate([edges(waves, "clkg", +1, begin, end), edges(waves, "clkg", -1, begin, end)]))
+    moments = clkg_edges(waves, begin, end)
     if len(moments) < 2:
         raise MeasureError("CLKG does not switch in the window")
     worst = float(np.max(np.abs(np.diff(moments) - half)))
@@ -124,12 +129,12 @@ def reverse_pct(waves, begin, end):
     cycles = clock_cycles(waves, begin, end)
     if not cycles:
         raise MeasureError("the window holds no whole clock cycle")
-    clkg_edges = np.concatenate([edges(waves, "clkg", +1, begin, end), edges(waves, "clkg", -1, begin, end)])
+    moments = clkg_edges(waves, begin, end)
     worst, carried, pumping = 0.0, 0.0, 0
     for start, stop in cycles:
         reverse = sum(integral(waves.time, np.maximum(-waves[name], 0.0), start, stop) for name in switches)
         carried += reverse
-        if not np.any((clkg_edges >= start) & (clkg_edges < stop)):
+        if not np.any((moments >= start) & (moments < stop)):
             continue
         delivered = integral(waves.time, waves["impa"] + waves["impb"], start, stop)
         if delivered <= 0:
