@@ -36,6 +36,7 @@ def regulated(waves, after):
         "ripple_mv": stats["ripple_mv"],
         "efficiency_pct": figures.efficiency_pct(waves, begin, end),
         "reverse_pct": figures.reverse_pct(waves, begin, end),
+        "reverse_terminal_pct": figures.reverse_terminal_pct(waves, begin, end),
         "dead_time_min_ns": figures.dead_time_min_ns(waves, begin, end),
         "periods": len(periods),
     }, begin

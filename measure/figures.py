@@ -19,6 +19,15 @@ DEAD_TIME_PAIRS = [
     (("ga", 1), ("gb", 1)), (("gb", 1), ("ga", 1)),
 ]
 
+# switch current: (polarity, plate, outer terminal, gate), polarity +1 for an nmos; each current is
+# positive in the switch's forward direction, VIN to plate or plate to VOUT
+SWITCHES = {
+    "imna": (+1, "va", "vin", "ga"),
+    "imnb": (+1, "vb", "vin", "gb"),
+    "impa": (-1, "va", "vout", "vb"),
+    "impb": (-1, "vb", "vout", "va"),
+}
+
 SETTLED_CYCLES_V = 2e-3
 SETTLED_PERIODS_V = 5e-3
 
@@ -122,18 +131,16 @@ def input_current_ua(waves, begin, end):
     return 1e6 * (average(waves.time, waves["iin"], begin, end) + average(waves.time, waves["ibias"], begin, end))
 
 
-def reverse_pct(waves, begin, end):
-    """Worst pumping cycle: charge against the main switches' forward direction over the charge delivered.
-    The currents imna, imnb, impa, impb are positive in each switch's forward direction."""
-    switches = ["imna", "imnb", "impa", "impb"]
+def worst_reverse_pct(waves, begin, end, backward):
+    """Worst pumping cycle: the backward charge of the main switches over the charge delivered. Backward
+    charge in a skipped cycle counts in the next pumping cycle."""
     cycles = clock_cycles(waves, begin, end)
     if not cycles:
         raise MeasureError("the window holds no whole clock cycle")
     moments = clkg_edges(waves, begin, end)
     worst, carried, pumping = 0.0, 0.0, 0
     for start, stop in cycles:
-        reverse = sum(integral(waves.time, np.maximum(-waves[name], 0.0), start, stop) for name in switches)
-        carried += reverse
+        carried += sum(integral(waves.time, current, start, stop) for current in backward)
         if not np.any((moments >= start) & (moments < stop)):
             continue
         delivered = integral(waves.time, waves["impa"] + waves["impb"], start, stop)
@@ -144,6 +151,27 @@ def reverse_pct(waves, begin, end):
     if not pumping:
         raise MeasureError("the window holds no pumping cycle")
     return worst
+
+
+def reverse_pct(waves, begin, end):
+    """Worst pumping cycle: the charge that the main switches' channels carry backwards over the charge
+    delivered. While a switch is reversed (plate above VIN for MNA, plate below VOUT for MPA), its outer
+    terminal is the source, and the channel conducts only while the gate is on the conducting side of it
+    (above VIN for an nmos, below VOUT for a pmos). A switch that is off or not reversed can carry no
+    channel charge backwards, so backward terminal current then is displacement current through its
+    overlap capacitance or junction current, and it is left out. The gate is compared with the source
+    without a threshold, so the figure errs high."""
+    backward = []
+    for name, (polarity, plate, outer, gate) in SWITCHES.items():
+        source = waves[outer]
+        reversed_on = (polarity * (waves[plate] - source) > 0) & (polarity * (waves[gate] - source) > 0)
+        backward.append(np.where(reversed_on, np.maximum(-waves[name], 0.0), 0.0))
+    return worst_reverse_pct(waves, begin, end, backward)
+
+
+def reverse_terminal_pct(waves, begin, end):
+    """As reverse_pct, but every backward sample of the terminal currents counts."""
+    return worst_reverse_pct(waves, begin, end, [np.maximum(-waves[name], 0.0) for name in SWITCHES])
 
 
 def dead_time_min_ns(waves, begin, end):

@@ -77,8 +77,18 @@ def test_efficiency_rejects_a_window_outside_the_run():
 
 # reverse charge
 
+# levels that hold a switch reversed and on, with the gate between the source and the plate
+CONDUCTING = {
+    "imna": {"va": 3.2, "ga": 2.8},
+    "imnb": {"vb": 3.2, "gb": 2.8},
+    "impa": {"va": 2.0, "vb": 2.2},
+    "impb": {"vb": 2.0, "va": 2.2},
+}
+
+
 def pumping(time, reverse, skipped=()):
-    """Each pumped half-period delivers 20 pC through MPA or MPB. reverse maps a cycle to (switch, charge)."""
+    """Each pumped half-period delivers 20 pC through MPA or MPB. reverse maps a cycle to (switch, charge),
+    which flows backwards 30 ns into the cycle while the switch is held reversed and on."""
     columns = synthetic.quiet(time)
     columns["clk"] = synthetic.square(time, 10 * NS, 1.8)
     transitions, state = [], 0
@@ -92,9 +102,13 @@ def pumping(time, reverse, skipped=()):
             transitions.append((edge + 2 * NS, state))
             columns[switch] = columns[switch] + synthetic.pulse(time, edge + 10 * NS, edge + 30 * NS, 1e-3)
     columns["clkg"] = synthetic.steps(time, transitions, 0, 1.8, 0.5 * NS)
+    columns.update(synthetic.plates(time, transitions))
     for cycle, (switch, charge) in reverse.items():
         begin = 10 * NS + cycle * synthetic.PERIOD
         columns[switch] = columns[switch] - synthetic.pulse(time, begin + 40 * NS, begin + 42 * NS, charge / (2 * NS))
+        held = (time > begin + 39.5 * NS) & (time < begin + 42.7 * NS)
+        for node, level in CONDUCTING[switch].items():
+            columns[node] = np.where(held, level, columns[node])
     return columns
 
 
@@ -112,12 +126,36 @@ def test_reverse_takes_the_worst_cycle_in_either_order(order):
     # charge delivered is net of the reverse charge through MPB in that cycle
     expected = 100 * 1.2 / (40 - 1.2)
     assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == pytest.approx(expected, rel=0.01)
+    assert figures.reverse_terminal_pct(waves, 10 * NS, 810 * NS) == pytest.approx(expected, rel=0.01)
 
 
 def test_reverse_in_a_skipped_cycle_counts_in_the_next_pumping_cycle():
     time = timebase(0.81e-6)
     waves = waves_of(time, pumping(time, {4: ("imnb", 0.4e-12), 5: ("imnb", 1.2e-12)}, skipped={4}))
     assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == pytest.approx(4.0, rel=0.02)
+
+
+# in the first half-period MNA and MPB are reversed and off, MNB and MPA on and forward; the second is the mirror
+@pytest.mark.parametrize("half", [0, 1])
+@pytest.mark.parametrize("switch", ["imna", "imnb", "impa", "impb"])
+def test_reverse_leaves_out_displacement_current(switch, half):
+    time = timebase(0.81e-6)
+    columns = pumping(time, {})
+    moment = 10 * NS + 3 * synthetic.PERIOD + half * synthetic.PERIOD / 2 + 40 * NS
+    columns[switch] = columns[switch] - synthetic.pulse(time, moment, moment + 2 * NS, 0.2e-3) \
+        + synthetic.pulse(time, moment + 4 * NS, moment + 6 * NS, 0.2e-3)
+    waves = waves_of(time, columns)
+    assert figures.reverse_pct(waves, 10 * NS, 810 * NS) == 0.0
+    assert figures.reverse_terminal_pct(waves, 10 * NS, 810 * NS) == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("node", ["va", "vb", "ga", "gb", "vin", "vout"])
+def test_reverse_needs_the_plates_gates_and_rails(node):
+    time = timebase(0.81e-6)
+    columns = pumping(time, {3: ("imna", 0.4e-12)})
+    del columns[node]
+    with pytest.raises(MeasureError):
+        figures.reverse_pct(waves_of(time, columns), 10 * NS, 810 * NS)
 
 
 def test_reverse_needs_a_pumping_cycle():

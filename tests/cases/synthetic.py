@@ -72,6 +72,19 @@ def phases(time, dead, vin=1.8, edge=0.5e-9, first=10e-9):
     }
 
 
+def plates(time, transitions, vin=1.8, high=3.2, drop=0.05, edge=0.5e-9):
+    """VA, VB, GA and GB of the doubler for a CLKG that moves at each (moment, state). Plate A is pumped
+    to high while CLKG is high and recharged to drop below VIN while it is low, and plate B the other way
+    round. Each NMOS gate is at 2 * VIN while its plate recharges and at VIN otherwise."""
+    inverted = [(-edge, 1)] + [(moment, 1 - state) for moment, state in transitions]
+    return {
+        "va": steps(time, transitions, vin - drop, high, edge),
+        "vb": steps(time, inverted, vin - drop, high, edge),
+        "ga": steps(time, inverted, vin, 2 * vin, edge),
+        "gb": steps(time, transitions, vin, 2 * vin, edge),
+    }
+
+
 def write(path, time, columns):
     names = ["time"] + NAMES
     data = np.column_stack([time] + [columns[name] for name in NAMES])
