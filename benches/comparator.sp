@@ -15,20 +15,27 @@ xdut vfb vref ibias cmp vin 0 comparator
 cload cmp 0 10f
 
 .control
-* headroom at balance
-* vdsat is taken as 100 mV for the pair and 150 mV for the tail, the highest the models give over the corners
+* headroom at balance, against each device's own vdsat
 op
-let vdsat_pair = 0.1
-let vdsat_tail = 0.15
+let vdsat_fb = @m.xdut.xin_fb.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ref = @m.xdut.xin_ref.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_tail = @m.xdut.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_tail2 = @m.xdut.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
+if vdsat_tail2 > vdsat_tail
+  let vdsat_tail = vdsat_tail2
+end
 let vds_fb = v(xdut.mirror) - v(xdut.tail)
 let vds_ref = v(xdut.stage1) - v(xdut.tail)
-let sat_margin_fb_mv = (vds_fb - vdsat_pair) * 1e3
-let sat_margin_ref_mv = (vds_ref - vdsat_pair) * 1e3
+let sat_margin_fb_mv = (vds_fb - vdsat_fb) * 1e3
+let sat_margin_ref_mv = (vds_ref - vdsat_ref) * 1e3
 let sat_margin_pair_mv = sat_margin_fb_mv
 if sat_margin_ref_mv < sat_margin_pair_mv
   let sat_margin_pair_mv = sat_margin_ref_mv
 end
 let sat_margin_tail_mv = (v(xdut.tail) - vdsat_tail) * 1e3
+let vdsat_pair_mv = vdsat_fb * 1e3
+let vdsat_tail_mv = vdsat_tail * 1e3
+print vdsat_pair_mv vdsat_tail_mv
 let half = v(vin) / 2
 set half = $&half
 set sat_pair = $&sat_margin_pair_mv
