@@ -1,5 +1,6 @@
 nonoverlap testbench, four drivers on the power stage's loads
 
+.include ../cells/delay.spice
 .include ../cells/nonoverlap.spice
 .include ../cells/driver.spice
 
