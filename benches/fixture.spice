@@ -1,11 +1,13 @@
 * sources and load around withy_pump
 
+.param clk_delay=0
+
 * supply with its source resistance
 vsupply supply 0 pwl(0 {vin_start} {tramp} {vdd})
 rsupply supply vin 0.5
 
 * clock, enable, regulation disable and reference, each through a source impedance
-vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+vclock clock_source 0 pulse(0 {vdd} {10n+clk_delay} 1n 1n 49n 100n)
 rclock clock_source clk 100
 venable enable_source 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 renable enable_source en 1k

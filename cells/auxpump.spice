@@ -12,12 +12,4 @@ xmn4 GB GA VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 nf=4 ad=2.61 as=3.915
 * 3.6 pf against about 0.12 pF of gate and wiring keeps GA and GB within 4% of 2*VIN
 xcc1 GA PA2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 xcc2 GB PB2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-
-* estimated wire loads
-* met3 bottom plates to substrate: 1800 um2 at 12.4 aF/um2 plus 240 um at 41 aF/um
-cbottom_a PA2 VSS 32f
-cbottom_b PB2 VSS 32f
-* top plates to the switch gates
-ctop_a GA VSS 15f
-ctop_b GB VSS 15f
 .ends auxpump

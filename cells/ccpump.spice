@@ -62,18 +62,4 @@ xcx BX PA1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcy BY PB1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * well hold capacitor, bottom plate on VSS
 xcw NW VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-* estimated wire and junction loads
-* met3 bottom plates to substrate: 14400 um2 at 12.4 aF/um2 plus 1920 um at 41 aF/um
-cbottom_a PA1 VSS 0.26p
-cbottom_b PB1 VSS 0.26p
-* top-plate wiring to four switches
-ctop_a VA VSS 40f
-ctop_b VB VSS 40f
-* p-well to deep n-well junctions
-cwell_a PWA VIN 25f
-cwell_b PWB VIN 25f
-* n-well to substrate
-cwell_nw NW VSS 40f
-cout VOUT VSS 50f
 .ends ccpump

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and fix. Figures are
-from ``signoff sim`` runs of the bench named, on the schematic at the corner named, with the
-circuit as it stood at that step. They are not rerun after later changes.
+Each entry is a failure met while the design was built, with its cause and fix. Figures are
+from ``signoff sim`` runs of the bench named, at the corner named, with the circuit as it stood at
+that step, on the schematic unless an entry names the extracted core. They are not rerun after
+later changes.
 
 P-well lifted above VIN while both plates are high
 --------------------------------------------------
@@ -135,3 +136,46 @@ A1 and the plate itself. A1 leads PA1 by the driver's delay, so the switch is of
 plate rises, and strong series PMOS turn it on as soon as PA1 starts to fall. In ``reg`` at
 fast_cold the well figure fell from 337 to 207 mV. The remaining light-load peak lies at the
 falling edge, and the row stays on the pending list.
+
+P-well lag grown by the drawn core
+----------------------------------
+
+With the extracted core in place of the schematic, the ``light_trip`` bench at fast_hot (1.98 V,
+10 uA, ``signoff sim --samples 0``) read 305 mV on the junction between PWA and VA at the first
+restart, against 195 mV for the schematic without wire loads. The plate still fell in 0.15 ns,
+and the bootstrap of the plate-side switch, a NOR of A1 and PA1, flipped only once PA1 was half
+way down.
+
+Fix: the driver's output stage has separate gate nodes. The PMOS gate is driven as before, and
+the NMOS gate by a minimum PMOS, so the output falls in about 0.3 ns at ff while the rising edge
+and the output resistance stay as they were. The same run read 255 mV. A pull-up of L = 0.5 um
+gave 189 mV but stretched the longest dead time to 3.9 ns at slow_cold in the ``nonoverlap``
+bench, over the 3 ns budget. With L = 0.15 um the longest is 2.4 ns (slow_hot), and ``reg`` at
+fast_cold gave 75.8% efficiency and 109 mV on the well figure.
+
+Reverse charge counted at the terminals
+---------------------------------------
+
+The first reverse-charge figure counted every backward sample of the switches' terminal currents,
+and read 1.13% at slow_cold in ``reg``. Most of that charge was displacement current: 2 to 4 ns
+after a CLKG edge VA falls at about 10 V/ns through MPA's overlap capacitance while MPA's gate
+sits above VOUT, and a tail of a few uA follows as NW droops through MPA's source junction. Fix:
+the figure counts a backward sample only while the switch's terminals are reversed and its gate is
+on the conducting side of the terminal that is then the source. The old figure is printed beside
+it as ``reverse_terminal_pct``. On the same run the channel figure is 0.029% at slow_cold.
+
+Slips in the first drawn core
+-----------------------------
+
+The checks of ``signoff run signoff/core.toml`` found these slips while the core was drawn, each
+mended in ``layout/core.tcl``:
+
+- GA shorted to VIN in ``auxpump``, where a wire procedure drew met4 past its end points.
+- Met3 pads of the cross-coupling tracks too close to the MIM bottom plates (capm.2b_a, capm.11).
+  The tracks now run below the switches.
+- N+ guard rings of MP5 and MPA too close (nsdm.1). MP5 moved down and the two n-wells were joined.
+- Via1 without its metal1 enclosure on the generator's 0.23 um finger stripes, and the gate pads
+  of the 1.8 V devices below the metal1 minimum area. Metal1 is widened under each strap, and the
+  pads are covered by gate bars.
+- The PMOS wells floating in LVS, because their guard ring was not tied to NW. A via from MP5's
+  ring to the NW riser ties them.

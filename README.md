@@ -95,18 +95,24 @@ make test
 The project needs `signoff`, the sign-off command installed on the machine. Its verdict is the last
 line of `signoff run signoff/withy_pump.toml`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure stands on the pending list, `signoff/pending`, which CI prints. ngspice,
-the SKY130 PDK under `$PDK_ROOT` and Python 3 with NumPy come with the machine; pytest is installed
-from PyPI by `make test`.
+Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and the Python of `$PYTHON_EXE` with
+the klayout module come with the machine. pytest is installed from PyPI by `make test`.
 
-While designing, one bench runs at one corner with `make sim BENCH=reg CORNER=tt`.
+While designing, one bench runs at one corner with `make sim BENCH=reg CORNER=tt`. `make layout`
+draws the core into `build/gds/` with Magic, which the machine also provides, and every sign-off
+run simulates its extracted netlist. Two runs stay outside CI: `make crossings` runs each block's
+bench at the crossings of the specification's ranges, and `make phase-sweep` runs the light bench
+with CLK delayed in 10 ns steps.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `withy_pump.spice` is the top level |
+| `layout/` | the Magic Tcl script of the drawn core, the check that no met1 or met2 lies under the capacitors, and the script of the core's picture |
 | `benches/` | ngspice decks, one for each group of rows and one for each block |
 | `measure/` | the figures computed from the benches' waveforms, and the switch probes of `reg` |
 | `tests/` | tests of `measure/` on synthetic waveforms (`cases/`), and planted faults (`faults/`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
+| `sweeps/` | the configurations of the runs outside CI: the crossings and the clock-phase sweep |
+| `doc/` | the design review table, the notes on design failures, the crossing and phase-sweep records, and the core's picture |
