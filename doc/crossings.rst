@@ -5,7 +5,7 @@ Each block's shortest bench was run once at the crossings that the specification
 beyond the five locked corners: slow transistors cold at the highest supply, fast transistors hot
 at the lowest supply, and the passives against the transistors (ss with high resistance and
 capacitance, ff with low). The run is ``make crossings`` (``signoff run sweeps/crossings.toml``)
-on the circuits of commit COMMIT, with ``ccpump`` and ``auxpump`` extracted from the drawn core
+on the circuits of commit 4d648b1, with ``ccpump`` and ``auxpump`` extracted from the drawn core
 and every other block as schematic. It ended SIGNOFF PASS in 5.7 minutes, and every block row
 holds at every crossing, so no block needed mending.
 

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed, by reviewers who worked only from the
-requirements and the plan. A second reading of the plan added case S1. The table keeps each
+requirements and the plan. A second reading of the plan added case S1. Cases R9 to R15 come from
+a reading of the first cut's clean-clone CI run and its waveforms, and S2 to S6 from a second
+review round on the plan for the corners, the drawn core, the model and the logic. The table keeps each
 finding with the failing case, its severity, the fix, and the test or run that covers it. Where a
 run is named, its results are in the datasheet tables of the README. "Not yet run" means what it
 says.
@@ -24,8 +26,10 @@ says.
      - ``skipctl`` samples CMP on both CLK edges and freezes CLKG at its level, so at most the
        transfer in progress and one more follow a decision. The comparator delay is specified at
        10 mV overdrive. The budget is counted from the crossing step (3.21 V).
-     - ``light`` bench at every corner in CI (regulated_max). The light bench with CLK delayed in
-       10 ns steps against the crossing is not yet run.
+     - ``light`` bench at every corner in CI (regulated_max, 3.058 V at most in the CI run of
+       4d648b1), and the ``light_trip`` mismatch samples (3.094 V at most). ``make phase-sweep``
+       on 4d648b1 measured 12 of its 20 clock delays (3.050 to 3.058 V); the eight fast_cold runs
+       with 0 to 70 ns of delay timed out and are listed as open.
    * - R2
      - Divider tap with 0.69 um units and a top capacitor equal to the tap's reaches 67% of a
        step in 20 ns, and kickback moves the tap by 4 to 10 mV.
@@ -68,7 +72,7 @@ says.
        is still 14 mV high after 3 us, and light and idle need 8 to 40 us before the first
        restart.
      - Risk of false passes by up to 15 mV
-     - unreg starts at 2.7 V without uic and runs 10 us. vout_min is valid only when the last two
+     - unreg starts below the floor without uic (now 2.9 V for 7 us, see R14). vout_min is valid only when the last two
        cycle means agree within 2 mV. Light and idle windows open at the first restart and need
        two whole periods.
      - Measurement tests for an unsettled window and for a window with one period, both of which
@@ -79,8 +83,9 @@ says.
      - Loses margin on the efficiency target
      - Top-plate term added. No met1 or met2 under CA and CB. Target restated as 73% at tt and
        70% at the slow corners.
-     - ``reg`` bench efficiency at every corner. The layout review is not yet run, since the core
-       is not drawn.
+     - ``reg`` bench efficiency at every corner (69.6% at least in the CI run of 4d648b1, with the
+       extracted core). ``make layout`` fails when any met1 or met2 lies under a MIM top plate;
+       in that run it found none in either cell.
    * - S1
      - With the PMOS bulk node fed from the plates through small PMOS gated by the opposite plate,
        it settles at VOUT during a skip (1.98 V, 10 uA). On restart the other plate jumps to about
@@ -93,5 +98,92 @@ says.
        restart the boosted plate stood 0.65 V above the bulk node (3.91 V against 3.26 V). With
        the fix, the ``light`` bench of the clean-clone CI run at commit 931eb55 keeps both plates
        0.32 to 0.36 V below the bulk node after the first restart at all five corners. Row
-       well_forward_light covers every junction of the core and still misses by up to 19 mV at
-       another junction (the main p-well), which is listed as open.
+       well_forward_light covers every junction of the core and is met at every corner in the
+       CI run of 4d648b1 (271 mV at most, see R13).
+   * - R9
+     - The reverse-charge figure counts displacement current. In ``reg`` at slow_cold it read
+       1.13% from every backward sample at the switches' terminals, most of it while MPA was off
+       and VA fell at about 10 V/ns through its overlap capacitance.
+     - False miss of reverse_charge
+     - ``reverse_pct`` counts a backward sample only while the switch's terminals are reversed and
+       its gate is on the conducting side of the terminal that is then the source. The terminal
+       figure is printed beside it as ``reverse_terminal_pct``.
+     - Tests of displacement pulses of each sign (nothing counted), a backward conduction (counted
+       in full) and two unequal reversals in both orders. ``reg`` at every corner: 0.066% at most
+       in the CI run of 4d648b1.
+   * - R10
+     - Start-up at slow_cold, 1.62 V, is slew-limited by the PMOS gate drive. While VOUT is below
+       VIN + abs(Vtp) each transfer stops near VA = VIN + abs(Vtp), so the rail climbs at a
+       constant 0.115 V/us and t90 was 12.2 us. NW floats while EN is low.
+     - Loses most of startup_time's margin; well_forward_startup missed
+     - Not built. The charge of a transfer is C(VIN - abs(Vtp)) whatever the plates' low level,
+       so it needs a gate drive below VIN during start-up or a second path, either of which needs
+       a release latch on NW with hysteresis and devices in the drawn core.
+     - ``startup`` bench at every corner: t90 10.8 us at slow_cold in the CI run of 4d648b1,
+       well_forward_startup 0.84 to 1.08 V, both listed as open.
+   * - R11
+     - The comparator bench took vdsat as 100 mV for the pair and 150 mV for the tail, so the
+       saturation rows could not see a size or model change.
+     - Rows blind to the design
+     - The bench reads each device's own vdsat at the operating point.
+     - ``comparator`` bench at every corner, which prints ``vdsat_pair_mv`` and ``vdsat_tail_mv``.
+   * - R12
+     - The comparator's offset (9.1 mV sigma at VFB, about 23 mV at VOUT) was in no regulated run.
+     - Risk to regulated_min and regulated_max
+     - ``light_trip``, a light-load run started just below the trip level, runs 8 fixed-seed
+       mismatch samples at the corner of least margin for each row.
+     - regulated_min_mismatch at fast_cold (2.9696 V at least) and regulated_max_mismatch at
+       fast_hot (3.094 V at most) in the CI run of 4d648b1.
+   * - R13
+     - Plate edges of 0.15 to 0.3 ns while both switches of a plate are off. The main p-well lagged
+       a falling plate by up to 319 mV, and the extracted core raised this to 305 mV in
+       ``light_trip`` at fast_hot.
+     - well_forward_light missed
+     - The driver's output stage has separate gate nodes, and its NMOS gate rises through a
+       minimum PMOS, so a floating plate falls in about 0.3 ns at ff. The bulk doubler's wire
+       loads come from the extraction.
+     - well_forward_light at every corner: 271 mV at most in the CI run of 4d648b1. Dead time
+       2.4 ns at most in the ``nonoverlap`` bench.
+   * - R14
+     - CI time: the 29 runs of ``unreg`` took 5,600 of 10,000 simulated core-seconds, and the
+       extracted core slows every run.
+     - Breaks the 30-minute aim
+     - ``unreg`` starts at 2.9 V (below every floor) and runs 7 us, ``reg`` runs 7 us with its
+       window from 2 us, and the mismatch samples of the regulated level run on ``light_trip``.
+       The settling checks are unchanged.
+     - CI time of the clean-clone run of 4d648b1: 31 minutes on 8 cores.
+   * - R15
+     - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
+     - Form differs from the specification
+     - Rebuilt as the NAND latch with nested feedback: A1 and B1 are the outer latch,
+       cross-coupled through PB1 and PA1, and A2 and B2 are nested inside it. The delay stage is
+       the cell ``delay``, instanced four times.
+     - ``nonoverlap`` bench at every corner (dead time 0.58 to 2.43 ns) and ``make crossings``.
+   * - S2
+     - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
+     - Risk to startup_time's margin
+     - As R10. No pre-charge path was added.
+     - As R10, open.
+   * - S3
+     - A model fault planted in the drawn core only breaks LVS.
+     - Fault caught for the wrong reason
+     - The model fault goes in a block that stays schematic.
+     - Not built yet; it comes with the model.
+   * - S4
+     - A model fitted at 100 uA agrees with the transistors by construction.
+     - Row met without a prediction
+     - The model is fitted at other loads and compared at 100 uA.
+     - Not built yet; it comes with the model.
+   * - S5
+     - A layout fault aimed at a row through an unlabelled inner net proves nothing.
+     - Fault proves nothing
+     - The layout fault is aimed at LVS, and every inner net that the benches read is labelled in
+       the top cell.
+     - The ``[[fault]]`` of ``signoff/core.toml`` (deep n-well left out under MNB), caught by LVS
+       in the CI run of 4d648b1.
+   * - S6
+     - Eight light runs from 0 V would cost about 3,100 core-seconds.
+     - Breaks the 30-minute aim
+     - The samples run on ``light_trip``, which reaches its first restart within a few
+       microseconds, and the 0 V start stays for the nominal rows.
+     - As R12, and the CI time of R14.

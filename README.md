@@ -28,44 +28,62 @@ clock edges, freezes the gated clock at its level.
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
-wire loads, simulated in ngspice), none from an extracted layout or the model, which are not built
-yet. They come from one run of `bash .ci/run` in a clean clone of commit 931eb55 (29 minutes
-on 8 cores), through `signoff run signoff/withy_pump.toml`, and each is the worst over the five locked corners (tt;
-ss at 1.62 V, -40 and 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives)
-unless its row names fewer. Where a row sets the supply, it applies at every corner. The commits
-after 931eb55 change a comment in `ccpump`, the pending list, this file, and the start-up
-measurement for a case that run does not reach; that measurement gives the same figures on the
-run's own waveforms.
+The extracted figures come from one run of `bash .ci/run` in a clean clone of commit 4d648b1
+(31 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
+`auxpump` are extracted from the drawn core (capacitance only) and every other block is
+schematic. The schematic figures come from the clean-clone CI run of commit 931eb55, with
+estimated wire loads in place of the drawn core, the first phase generator and the first driver,
+and with the reverse-charge figure still counting every backward sample at the switches'
+terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
+125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
+fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
+which is not built yet.
 
-| Row | Limit | Worst over the corners | Where | Status |
-|---|---|---|---|---|
-| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | slow_hot | met |
-| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | fast_hot | met |
-| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % | slow_cold | not met, listed |
-| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | slow_cold | met |
-| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | slow_cold | met |
-| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | slow_cold | met |
-| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | fast_cold | met |
-| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | fast_hot | met |
-| Input current at no load, tt | at most 30 | 11.7003 uA | tt | met |
-| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | tt | met |
-| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | slow_hot | met |
-| Efficiency at tt (stretch) | at least 65 | 75.3712 % | tt | stretch, met |
-| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | fast_hot | stretch, missed |
-| Model against transistors | | not built yet | | open |
+| Row | Limit | Schematic, 931eb55 | Extracted, 4d648b1 | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01029 V | slow_hot | met |
+| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.6433 % | fast_hot | met |
+| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0659382 % | fast_hot | met |
+| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.2473 ns | slow_cold | met |
+| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.0123 V | slow_cold | met |
+| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 10.817 us | slow_cold | met |
+| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99696 V | fast_cold | met |
+| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05786 V | fast_hot | met |
+| Input current at no load, tt | at most 30 | 11.7003 uA | 12.0195 uA | tt | met |
+| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00606 V | tt | met |
+| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00341 V | slow_cold | met |
+| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 74.264 % | tt | stretch, met |
+| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 55.1722 mV | slow_cold | stretch, missed |
+| Model against transistors | at most 50 | not built | not built | | open |
 
-The verdict of that run is SIGNOFF OPEN: every failure stands on the pending list. Besides the rows
-above, the project's own rows hold each block to its budget (comparator delay below 30 ns at
-10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in 20 ns,
-skip controller function) and hold every well junction of the core below 300 mV of forward bias.
-Two of those well rows are not met yet: at power-up, and for under 0.5 ns after each restart at
-light load. The comparator's offset is taken untrimmed, and a 40-sample mismatch run of its
-bench at tt gave 9.1 mV sigma at VFB, about 23 mV at VOUT. That run is outside CI, and no
-regulated row is run with mismatch yet. The model, the skip controller's RTL and flow, and the
-drawn core are not built yet, so their rows are open. The planted fault (the divider's
-compensation capacitor sized to the whole tap capacitance) is caught by the divider row at every
-corner.
+The verdict of the 4d648b1 run is SIGNOFF OPEN: every failure stands on the pending list. Besides
+the rows above, the project's own rows hold each block to its budget (comparator delay below
+30 ns at 10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in
+20 ns, skip controller function) and hold every well junction of the core below 300 mV of forward
+bias. Of the well rows, only the one at power-up is not met (0.84 to 1.08 V), because NW floats
+while EN is low. After each restart at light load the worst junction now stays at 271 mV (tt).
+The regulated floor and peak are also run with 8 fixed-seed mismatch samples on `light_trip`, a
+light-load run started just below the trip level: the lowest floor is 2.9696 V at fast_cold and
+the highest peak 3.094 V at fast_hot. The planted divider fault is caught by the divider row at
+every corner.
+
+## Drawn core
+
+`ccpump` and `auxpump` are drawn by `layout/core.tcl` from the PDK's device generators and signed
+off by `signoff/core.toml` at tt, slow_hot and fast_cold: zero DRC errors in KLayout and Magic, an
+LVS match, and one row on each block alone (GA and GB at least 95% of 2*VIN, and VOUT at least
+2.8 V at 100 uA with the phases from the project's drivers). CA and CB are two 4 by 4 arrays of
+30 um MIM units, mirrored, with no met1 or met2 under any capacitor (`make layout` checks this),
+and each main NMOS sits in its own p-well over deep n-well. The planted layout fault leaves out
+the deep n-well under MNB and is caught by LVS.
+
+| Cell | Area |
+|---|---|
+| `ccpump` | 39,680 um2 |
+| `auxpump` | 4,642 um2 |
+| core | 44,322 um2, within 0.045 mm2 |
+
+![drawn core](doc/core.png)
 
 ## Ports
 
