@@ -28,8 +28,8 @@ says.
        10 mV overdrive. The budget is counted from the crossing step (3.21 V).
      - ``light`` bench at every corner in CI (regulated_max, 3.058 V at most in the CI run of
        4d648b1), and the ``light_trip`` mismatch samples (3.094 V at most). ``make phase-sweep``
-       on 4d648b1 measured 12 of its 20 clock delays (3.050 to 3.058 V); the eight fast_cold runs
-       with 0 to 70 ns of delay timed out and are listed as open.
+       on 4d648b1, with CLK delayed 0 to 90 ns at fast_cold and fast_hot: 3.074 V at most
+       (fast_cold, 60 ns), eight of its points rerun alone after a time-out.
    * - R2
      - Divider tap with 0.69 um units and a top capacitor equal to the tap's reaches 67% of a
        step in 20 ns, and kickback moves the tap by 4 to 10 mV.

@@ -15,28 +15,28 @@ a whole sign-off run.
      - vout_max at fast_cold
      - vout_max at fast_hot
    * - 0 ns
-     - not measured
+     - 3.0501 V
      - 3.0579 V
    * - 10 ns
-     - not measured
+     - 3.0501 V
      - 3.0578 V
    * - 20 ns
-     - not measured
+     - 3.0500 V
      - 3.0579 V
    * - 30 ns
-     - not measured
+     - 3.0501 V
      - 3.0577 V
    * - 40 ns
-     - not measured
+     - 3.0500 V
      - 3.0577 V
    * - 50 ns
-     - not measured
+     - 3.0502 V
      - 3.0577 V
    * - 60 ns
-     - not measured
+     - 3.0742 V
      - 3.0577 V
    * - 70 ns
-     - not measured
+     - 3.0501 V
      - 3.0577 V
    * - 80 ns
      - 3.0500 V
@@ -45,8 +45,11 @@ a whole sign-off run.
      - 3.0500 V
      - 3.0578 V
 
-The twelve measured runs peak at 3.058 V at most, 242 mV inside the 3.30 V limit. The eight
-fast_cold runs with a delay of 0 to 70 ns had not finished after 30 minutes each on the loaded
-machine and were stopped by signoff's time-out, so the run ended SIGNOFF FAIL. Those eight points
-are not measured and stay on the pending list. The nominal ``light`` run at fast_cold (CLK delay
-0 ns) in the whole sign-off run of the same circuits peaked at 3.050 V.
+In that run the eight fast_cold runs with a delay of 0 to 70 ns had not finished after 30
+minutes each on the loaded machine and were stopped by signoff's time-out, so it ended SIGNOFF
+FAIL. Those eight points were then run alone with ``signoff sim sweeps/phase.toml light --corner
+fast_cold`` on the same commit, and their figures fill the fast_cold column. The highest peak of
+the sweep is 3.074 V (fast_cold, 60 ns), 226 mV inside the 3.30 V limit and 16 mV above the
+highest peak of the nominal ``light`` runs. Both configurations under ``sweeps/`` run with
+ngspice's default integration rather than the Gear method of the sign-off configuration, and the
+fast_cold point at 0 ns reads 3.0501 V here against 3.0500 V in the CI run.

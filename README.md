@@ -37,7 +37,7 @@ and with the reverse-charge figure still counting every backward sample at the s
 terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
 fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The commits after 4d648b1 change documentation only.
+which is not built yet. The commits after 4d648b1 change documentation and a key of the pending list that signoff does not read.
 
 | Row | Limit | Schematic, 931eb55 | Extracted, 4d648b1 | Where (extracted) | Status |
 |---|---|---|---|---|---|
