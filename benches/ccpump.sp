@@ -20,7 +20,8 @@ xdriver_a2 a2 pa2 vin 0 driver
 xdriver_b1 b1 pb1 vin 0 driver
 xdriver_b2 b2 pb2 vin 0 driver
 xaux pa2 pb2 ga gb vin 0 auxpump
-xdut pa1 pb1 a1 b1 ga gb vout vin 0 ccpump
+* start-up switches held off at NW, as after release
+xdut pa1 pb1 a1 b1 ga gb nw nw nw vout vin 0 ccpump
 
 * load: 500 pF and a sink that falls to zero at 0 V
 cload vout 0 500p

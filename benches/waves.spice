@@ -2,7 +2,7 @@
 .control
 save v(vin) v(vout) v(clk) v(en) v(skip) v(bias) i(vsupply) i(vclock) i(vbias_sense) i(vload_sense)
 save v(xdut.clkg) v(xdut.ga) v(xdut.gb) v(xdut.pa1) v(xdut.pb1)
-save v(xdut.xcore.va) v(xdut.xcore.vb) v(xdut.xcore.pwa) v(xdut.xcore.pwb) v(xdut.xcore.nw)
+save v(xdut.xcore.va) v(xdut.xcore.vb) v(xdut.xcore.pwa) v(xdut.xcore.pwb) v(xdut.nw)
 save v(xdut.xcore.bx) v(xdut.xcore.by) v(xdut.xcore.bza) v(xdut.xcore.bzb)
 run
 set wr_singlescale
@@ -27,7 +27,7 @@ let va = v(xdut.xcore.va)
 let vb = v(xdut.xcore.vb)
 let pwa = v(xdut.xcore.pwa)
 let pwb = v(xdut.xcore.pwb)
-let nw = v(xdut.xcore.nw)
+let nw = v(xdut.nw)
 let bx = v(xdut.xcore.bx)
 let by = v(xdut.xcore.by)
 let bza = v(xdut.xcore.bza)

@@ -1,7 +1,7 @@
 * cross-coupled doubler with transfer blocking, after "CMOS charge pump with
 * transfer blocking technique for no reversion loss and relaxed clock timing
 * restriction" (Kim, Jun and Kong, IEEE TCAS-II, 2009)
-.subckt ccpump PA1 PB1 A1 B1 GA GB VOUT VIN VSS
+.subckt ccpump PA1 PB1 A1 B1 GA GB SGA SGB NW VOUT VIN VSS
 
 * recharge switches, gated from the auxiliary pump
 * 36 um gives about 175 ohm at ss, 125 C with 1.62 V of drive (budget 300 ohm)
@@ -13,6 +13,13 @@ xmnb VB GB VIN PWB sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 nf=6 ad=5.22 as=6.96 
 * 250 um gives 190 ohm at ss, 125 C and 690 ohm at ss, -40 C with 1.28 V of drive
 xmpa VA VB VOUT NW sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.5
 xmpb VB VA VOUT NW sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.5
+
+* start-up switches
+* while VOUT is below VIN + |Vtp| the main pmos stop each transfer near VA = VIN + |Vtp|. These are
+* driven from 0 V while their plate is up, so a transfer runs down to VOUT, and held at NW once
+* released. 24 um brings t90 to under 3 us at ss, -40 C and fits under the main pmos.
+xmsa VA SGA VOUT NW sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmsb VB SGB VOUT NW sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * flying capacitors, top plate first
 * 16 units of 30 um x 30 um give 29.1 pF (25.9 pF at the low cap corner)

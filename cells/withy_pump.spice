@@ -9,9 +9,10 @@ xdrive_a2 A2 PA2 VIN VSS driver
 xdrive_b1 B1 PB1 VIN VSS driver
 xdrive_b2 B2 PB2 VIN VSS driver
 
-* power stage
+* power stage and its start-up drive
 xaux PA2 PB2 GA GB VIN VSS auxpump
-xcore PA1 PB1 A1 B1 GA GB VOUT VIN VSS ccpump
+xcore PA1 PB1 A1 B1 GA GB SGA SGB NW VOUT VIN VSS ccpump
+xstart A1 B1 PA1 PB1 EN CMP VOUT NW SGA SGB VIN VSS startup
 
 * regulation loop
 xdivider VOUT VFB VSS divider

@@ -179,3 +179,32 @@ mended in ``layout/core.tcl``:
   pads are covered by gate bars.
 - The PMOS wells floating in LVS, because their guard ring was not tied to NW. A via from MP5's
   ring to the NW riser ties them.
+
+Start-up pass pair gated from VIN
+---------------------------------
+
+The first start-up drive passed the gate signal of MSA and MSB through a g5v0d10v5 pass pair whose
+NMOS gate sat at VIN. That NMOS cannot pass the high level, and the PMOS of the pair, with its body
+at NW, barely conducts at 1.62 V, so SGA took about 13 ns to rise after A1 fell. MSA was still on
+when PA1 fell and carried charge back from VOUT into VA, and at slow_cold the rail stopped at
+2.70 V (``signoff sim signoff/withy_pump.toml startup --corner slow_cold --schematic``). Fix: the
+NMOS gate is driven from HIGH_B, which sits at NW in start-up mode, and the pair is 10 um wide.
+The same run then reached 90% in 2.67 us and regulated at 2.995 V.
+
+Start-up released at the EN edge
+--------------------------------
+
+A version of ``startup`` that turned the detector's sink off while EN was low never entered
+start-up mode: DET floated up with VIN to about 1.2 V during the supply ramp, so the latch was set
+at the EN edge and t90 at slow_cold stayed at 10.9 us. Fix: the sink is gated by RUN, which is
+high while EN is low, so DET is held at 0 V until the latch is released.
+
+Slips in the start-up switches' layout
+--------------------------------------
+
+``signoff run signoff/core.toml`` found two slips when MSA and MSB were first drawn, both mended in
+``layout/core.tcl``:
+
+- VOUT shorted to VA and VB, because the met3 riser from MSA's sources crossed the met3 pads of
+  MPA's drain vias. The riser now meets the shared VOUT bar beyond the end of MPA.
+- HV n-well spacing (nwell.8, 2 um) between MSA and MP5. MSA moved 0.6 um towards the centre.

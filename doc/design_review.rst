@@ -116,11 +116,16 @@ says.
        VIN + abs(Vtp) each transfer stops near VA = VIN + abs(Vtp), so the rail climbs at a
        constant 0.115 V/us and t90 was 12.2 us. NW floats while EN is low.
      - Loses most of startup_time's margin; well_forward_startup missed
-     - Not built. The charge of a transfer is C(VIN - abs(Vtp)) whatever the plates' low level,
-       so it needs a gate drive below VIN during start-up or a second path, either of which needs
-       a release latch on NW with hysteresis and devices in the drawn core.
-     - ``startup`` bench at every corner: t90 10.8 us at slow_cold in the CI run of 4d648b1,
-       well_forward_startup 0.84 to 1.08 V, both listed as open.
+     - MSA and MSB, 24 um start-up switches drawn under MPA and MPB, carry each transfer down to
+       VOUT. The block ``startup`` drives their gates from 0 V while their plate is up (a NAND of
+       the driver input, the plate through a delay stage and start-up mode) and holds them at NW
+       otherwise. A latch leaves start-up mode once a replica PMOS with its gate at VIN conducts
+       (VOUT above VIN + abs(Vtp)) or at the comparator's first trip, and only EN low re-arms it.
+       NW is held at VIN while EN is low.
+     - ``startup`` bench at every corner: t90 2.67 us at slow_cold on the extracted core
+       (``signoff sim`` of the working tree before commit), against 10.8 us in the CI run of
+       4d648b1. ``reg``, ``unreg``, ``light`` and ``idle`` unchanged within 0.5% in the same way.
+       well_forward_startup is still missed (0.79 V); the pending list records both attempts.
    * - R11
      - The comparator bench took vdsat as 100 mV for the pair and 150 mV for the tail, so the
        saturation rows could not see a size or model change.
@@ -162,8 +167,8 @@ says.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin
-     - As R10. No pre-charge path was added.
-     - As R10, open.
+     - As R10. The start-up switches remove the slew limit, so no pre-charge path was added.
+     - As R10.
    * - S3
      - A model fault planted in the drawn core only breaks LVS.
      - Fault caught for the wrong reason

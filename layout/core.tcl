@@ -195,6 +195,7 @@ generate mz $hvn "w 0.42 l 0.5 nf 1 $ring"
 generate mn5 $hvn "w 1 l 0.5 nf 1 $ring"
 generate mpa $hvp "w 25 l 0.5 nf 10 $ring"
 generate mp5 $hvp "w 4 l 0.5 nf 1 $ring"
+generate msa $hvp "w 12 l 0.5 nf 2 $ring"
 generate pn $lvp "w 8 l 0.15 nf 1 $ring"
 generate nn $lvn "w 2 l 0.15 nf 1 $ring"
 generate ca $mim {w 30 l 30 nx 4 ny 4}
@@ -206,9 +207,9 @@ generate cz $mim {w 5 l 5}
 proc half {s} {
     global capy rail track
     if {$s > 0} {
-        lassign {VA PA1 GA A1 PWA BZA BX} va pa ga phase pw bz bx
+        lassign {VA PA1 GA A1 PWA BZA BX SGA} va pa ga phase pw bz bx sg
     } else {
-        lassign {VB PB1 GB B1 PWB BZB BY} va pa ga phase pw bz bx
+        lassign {VB PB1 GB B1 PWB BZB BY SGB} va pa ga phase pw bz bx sg
     }
 
     # flying capacitor, bottom plates joined on met3, top plates on met4 and met5
@@ -400,6 +401,31 @@ proc half {s} {
     via m1 m3 $stub 14.4
     pop
     rect m4 -31.0 13.0 -25.0 24.1
+
+    # start-up switch under the transfer pmos, its well bridged to the transfer pmos well
+    place msa -19.9 8.4 90
+    foreach {y1 y2 drain} {-5.8 -3.6 0 -3.1 -0.9 1 -0.4 1.8 0 2.3 4.5 1} {
+        set mid [expr {($y1 + $y2) / 2.0}]
+        set h [expr {$y2 - $y1 - 0.4}]
+        strap 2 $drain $y1 $y2
+        if {$drain} {
+            rect m2 -1.9 [expr {$y1 - 0.09}] 0.0 [expr {$y2 + 0.09}]
+            via m2 m4 -1.5 $mid 0.6 $h
+        } else {
+            rect m2 0.0 [expr {$y1 - 0.09}] 1.9 [expr {$y2 + 0.09}]
+            via m2 m3 1.5 $mid 0.6 $h
+        }
+    }
+    rect m4 -2.0 -7.0 -1.0 4.5
+    rect m4 -4.8 -7.0 -1.0 -6.0
+    rect m3 1.0 -5.8 2.0 8.1
+    rect m3 -11.1 7.1 2.0 8.1
+    gatebar 2 12 1 0.205
+    pin $sg m1 0 6.32
+    rect m1 1.345 0.85 3.85 1.15
+    via m1 m2 3.7 1.0
+    pop
+    rect nwell -27.385 10.3 -12.415 11.5
 
     # gate from the other plate
     set y [expr {16.5 + 1.5 * $s}]

@@ -13,6 +13,14 @@ auxiliary pump lifts the NMOS gate drive by VIN. Regulation skips whole clock ha
 comparator compares the divided rail with a 1.2 V reference, and its decision, sampled on both
 clock edges, freezes the gated clock at its level.
 
+While VOUT is below VIN + |Vtp| the main PMOS stop each transfer near VA = VIN + |Vtp|, so the
+rail would climb at a constant slew. Two small start-up switches, MSA and MSB, sit beside MPA and
+MPB and are driven from 0 V while their plate is up, so that each transfer runs down to VOUT. The
+block `startup` drives them and releases them to NW, for good until EN falls, once a replica
+PMOS with its gate at VIN conducts (VOUT above VIN + |Vtp|) or at the comparator's first trip. In
+regulation they are off and no start-up circuit draws current. While EN is low it also holds NW at
+VIN.
+
 ```
         CLK ──►┌─────────┐ CLKG ┌────────────┐ A1 A2 B1 B2 ┌────────┐ PA1 PB1 ──► bottom plates of CA, CB
          EN ──►│ skipctl │─────►│ nonoverlap │────────────►│ driver │ PA2 PB2 ──► bottom plates of CC1, CC2
@@ -22,8 +30,10 @@ clock edges, freezes the gated clock at its level.
                     │ CMP                           │ auxpump │──────► │ ccpump       │
   VREF ──►┌────────────┐ VFB ┌─────────┐            │ MN3 MN4 │        │ MNA MNB      │
  IBIAS ──►│ comparator │◄────│ divider │◄── VOUT ◄──│ CC1 CC2 │        │ MPA MPB      │──► VOUT
-          └────────────┘     └─────────┘            └─────────┘        │ CA CB, wells │
-                                                                       └──────────────┘
+          └─────┬──────┘     └─────────┘            └─────────┘ SGA SGB│ MSA MSB      │
+                │ CMP    A1 B1 PA1 PB1 EN ──►┌─────────┐ ───────────►  │ CA CB, wells │
+                └───────────────────────────►│ startup │ ◄── VOUT, NW  └──────────────┘
+                                             └─────────┘
 ```
 
 ## Results
@@ -37,7 +47,7 @@ and with the reverse-charge figure still counting every backward sample at the s
 terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
 fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The commits after 4d648b1 change documentation and a key of the pending list that signoff does not read.
+which is not built yet. The start-up path of design review R10 came after 4d648b1, so the figures below predate it.
 
 | Row | Limit | Schematic, 931eb55 | Extracted, 4d648b1 | Where (extracted) | Status |
 |---|---|---|---|---|---|
