@@ -155,7 +155,8 @@ says.
      - Breaks the 30-minute aim
      - ``unreg`` starts at 2.9 V (below every floor) and runs 7 us, ``reg`` runs 7 us with its
        window from 2 us, and the mismatch samples of the regulated level run on ``light_trip``.
-       The settling checks are unchanged.
+       Once the start-up path of R10 brought t90 under 3 us, ``startup`` runs 10 us and takes its
+       final value after 6 us. The settling checks are unchanged.
      - CI time of the clean-clone run of 4d648b1: 31 minutes on 8 cores.
    * - R15
      - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
