@@ -122,10 +122,11 @@ says.
        otherwise. A latch leaves start-up mode once a replica PMOS with its gate at VIN conducts
        (VOUT above VIN + abs(Vtp)) or at the comparator's first trip, and only EN low re-arms it.
        NW is held at VIN while EN is low.
-     - ``startup`` bench at every corner: t90 2.67 us at slow_cold on the extracted core
-       (``signoff sim`` of the working tree before commit), against 10.8 us in the CI run of
-       4d648b1. ``reg``, ``unreg``, ``light`` and ``idle`` unchanged within 0.5% in the same way.
-       well_forward_startup is still missed (0.79 V); the pending list records both attempts.
+     - ``startup`` bench at every corner: t90 2.67 us at most (slow_cold) in the CI run of
+       cf9383c, against 10.8 us in the CI run of 4d648b1. In the same run efficiency, reverse
+       charge, the unregulated floor and the idle current moved by 0.5% at most.
+       well_forward_startup is still missed (0.53 to 0.80 V); the pending list records both
+       attempts.
    * - R11
      - The comparator bench took vdsat as 100 mV for the pair and 150 mV for the tail, so the
        saturation rows could not see a size or model change.
@@ -157,7 +158,9 @@ says.
        window from 2 us, and the mismatch samples of the regulated level run on ``light_trip``.
        Once the start-up path of R10 brought t90 under 3 us, ``startup`` runs 10 us and takes its
        final value after 6 us. The settling checks are unchanged.
-     - CI time of the clean-clone run of 4d648b1: 31 minutes on 8 cores.
+     - CI time of the clean-clone run of 4d648b1: 31 minutes on 8 cores. The run of cf9383c,
+       with the start-up path, took 45 minutes, over the aim. The ``startup`` block adds about
+       13% to a whole-circuit run (``unreg`` at tt), and the rest of the difference was not traced.
    * - R15
      - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
      - Form differs from the specification

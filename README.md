@@ -38,8 +38,8 @@ VIN.
 
 ## Results
 
-The extracted figures come from one run of `bash .ci/run` in a clean clone of commit 4d648b1
-(31 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
+The extracted figures come from one run of `bash .ci/run` in a clean clone of commit cf9383c
+(45 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
 `auxpump` are extracted from the drawn core (capacitance only) and every other block is
 schematic. The schematic figures come from the clean-clone CI run of commit 931eb55, with
 estimated wire loads in place of the drawn core, the first phase generator and the first driver,
@@ -47,35 +47,42 @@ and with the reverse-charge figure still counting every backward sample at the s
 terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
 fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The start-up path of design review R10 came after 4d648b1, so the figures below predate it.
+which is not built yet.
 
-| Row | Limit | Schematic, 931eb55 | Extracted, 4d648b1 | Where (extracted) | Status |
+| Row | Limit | Schematic, 931eb55 | Extracted, cf9383c | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01029 V | slow_hot | met |
-| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.6433 % | fast_hot | met |
-| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0659382 % | fast_hot | met |
-| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.2473 ns | slow_cold | met |
-| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.0123 V | slow_cold | met |
-| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 10.817 us | slow_cold | met |
-| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99696 V | fast_cold | met |
-| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05786 V | fast_hot | met |
-| Input current at no load, tt | at most 30 | 11.7003 uA | 12.0195 uA | tt | met |
-| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00606 V | tt | met |
-| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00341 V | slow_cold | met |
-| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 74.264 % | tt | stretch, met |
-| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 55.1722 mV | slow_cold | stretch, missed |
+| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.00939 V | slow_hot | met |
+| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.9083 % | fast_hot | met |
+| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0655909 % | fast_hot | met |
+| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.257 ns | slow_cold | met |
+| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.01165 V | slow_cold | met |
+| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 2.66898 us | slow_cold | met |
+| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99704 V | fast_cold | met |
+| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05772 V | fast_hot | met |
+| Input current at no load, tt | at most 30 | 11.7003 uA | 12.0775 uA | tt | met |
+| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00622 V | tt | met |
+| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00316 V | slow_cold | met |
+| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 74.565 % | tt | stretch, met |
+| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 39.9971 mV | fast_hot | stretch, missed |
 | Model against transistors | at most 50 | not built | not built | | open |
 
-The verdict of the 4d648b1 run is SIGNOFF OPEN: every failure stands on the pending list. Besides
+The verdict of the cf9383c run is SIGNOFF OPEN: every failure stands on the pending list. Besides
 the rows above, the project's own rows hold each block to its budget (comparator delay below
 30 ns at 10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in
 20 ns, skip controller function) and hold every well junction of the core below 300 mV of forward
-bias. Of the well rows, only the one at power-up is not met (0.84 to 1.08 V), because NW floats
-while EN is low. After each restart at light load the worst junction now stays at 271 mV (tt).
+bias. Of the well rows, only the one at power-up is not met (0.53 to 0.80 V, worst at fast_cold).
+NW is now held at VIN while EN is low, but VB rises above NW during the supply ramp and the main
+p-wells lag the first plate falls; the pending list records the attempts. After each restart at
+light load the worst junction stays at 274 mV (fast_cold).
 The regulated floor and peak are also run with 8 fixed-seed mismatch samples on `light_trip`, a
-light-load run started just below the trip level: the lowest floor is 2.9696 V at fast_cold and
-the highest peak 3.094 V at fast_hot. The planted divider fault is caught by the divider row at
+light-load run started just below the trip level: the lowest floor is 2.96194 V at fast_cold and
+the highest peak 3.10092 V at fast_hot. The planted divider fault is caught by the divider row at
 every corner.
+
+CI took 45 minutes on 8 cores, over the 30-minute aim and against 31 minutes for 4d648b1. The
+`startup` block adds about 13% to a whole-circuit run (`unreg` at tt, 195 s against 173 s for a
+copy without the block, both run side by side with `signoff sim`). The rest of the difference was
+not traced.
 
 ## Drawn core
 
@@ -84,7 +91,8 @@ off by `signoff/core.toml` at tt, slow_hot and fast_cold: zero DRC errors in KLa
 LVS match, and one row on each block alone (GA and GB at least 95% of 2*VIN, and VOUT at least
 2.8 V at 100 uA with the phases from the project's drivers). CA and CB are two 4 by 4 arrays of
 30 um MIM units, mirrored, with no met1 or met2 under any capacitor (`make layout` checks this),
-and each main NMOS sits in its own p-well over deep n-well. The planted layout fault leaves out
+and each main NMOS sits in its own p-well over deep n-well. The start-up switches MSA and MSB are drawn under MPA and MPB, inside the strip
+that the switches already occupied, so the core's area did not change. The planted layout fault leaves out
 the deep n-well under MNB and is caught by LVS.
 
 | Cell | Area |
