@@ -187,16 +187,19 @@ The first start-up drive passed the gate signal of MSA and MSB through a g5v0d10
 NMOS gate sat at VIN. That NMOS cannot pass the high level, and the PMOS of the pair, with its body
 at NW, barely conducts at 1.62 V, so SGA took about 13 ns to rise after A1 fell. MSA was still on
 when PA1 fell and carried charge back from VOUT into VA, and at slow_cold the rail stopped at
-2.70 V (``signoff sim signoff/withy_pump.toml startup --corner slow_cold --schematic``). Fix: the
-NMOS gate is driven from HIGH_B, which sits at NW in start-up mode, and the pair is 10 um wide.
-The same run then reached 90% in 2.67 us and regulated at 2.995 V.
+2.70 V (``signoff sim signoff/withy_pump.toml startup --corner slow_cold --schematic`` on a working
+copy, with MSA and MSB still 50 um wide). Fix: the NMOS gate is driven from HIGH_B, which sits at
+NW in start-up mode, and the pair is 10 um wide. The same run then reached 90% in 2.67 us and
+regulated at 2.995 V. With the switches at 24 um the clean-clone CI run of cf9383c gives 2.67 us
+on the extracted core.
 
 Start-up released at the EN edge
 --------------------------------
 
 A version of ``startup`` that turned the detector's sink off while EN was low never entered
 start-up mode: DET floated up with VIN to about 1.2 V during the supply ramp, so the latch was set
-at the EN edge and t90 at slow_cold stayed at 10.9 us. Fix: the sink is gated by RUN, which is
+at the EN edge and t90 at slow_cold stayed at 10.9 us
+(``signoff sim signoff/withy_pump.toml startup --corner slow_cold``, extracted core). Fix: the sink is gated by RUN, which is
 high while EN is low, so DET is held at 0 V until the latch is released.
 
 Slips in the start-up switches' layout
