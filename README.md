@@ -139,7 +139,8 @@ While designing, one bench runs at one corner with `make sim BENCH=reg CORNER=tt
 draws the core into `build/gds/` with Magic, which the machine also provides, and every sign-off
 run simulates its extracted netlist. Two runs stay outside CI: `make crossings` runs each block's
 bench at the crossings of the specification's ranges, and `make phase-sweep` runs the light bench
-with CLK delayed in 10 ns steps.
+with CLK delayed in 10 ns steps. Their records in `doc/` come from commit 4d648b1 and were not run
+again after the start-up path was added.
 
 ## Files
 
