@@ -1,5 +1,12 @@
 * sources and load around withy_pump
 
+* the kit's standard-cell netlists carry no junction areas and no wiring, so some inner nodes of a
+* flip-flop have almost no capacitance. At the default tolerances a dfrtp_1 of skipctl lost its
+* stored 1 at a falling CLK edge in one mismatch sample, and at reltol 5e-4 another dropped a CLKG
+* edge at fast_cold. 1 fF from every node to ground stands in for the missing wiring and junctions;
+* with it the flip-flops hold, at no cost in run time.
+.option cshunt=1e-15
+
 .param clk_delay=0
 
 * supply with its source resistance

@@ -1,5 +1,9 @@
 skipctl testbench: skip-mode clock gate
 .include ../cells/skipctl.spice
+
+* as in the whole-circuit fixture: 1 fF from every node to ground stands in for the wiring and
+* junctions that the kit's standard-cell netlists leave out
+.option cshunt=1e-15
 .param vdd=1.8
 
 * supply and clock

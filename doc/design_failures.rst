@@ -211,3 +211,22 @@ Slips in the start-up switches' layout
 - VOUT shorted to VA and VB, because the met3 riser from MSA's sources crossed the met3 pads of
   MPA's drain vias. The riser now meets the shared VOUT bar beyond the end of MPA.
 - HV n-well spacing (nwell.8, 2 um) between MSA and MP5. MSA moved 0.6 um towards the centre.
+
+Flip-flop state lost in simulation
+----------------------------------
+
+In the clean-clone CI run of 81df040, sample 2 of ``light_trip`` at fast_cold regulated between
+2.996 and 3.114 V, but SKIP pulsed high for one CLK-high phase every 200 ns for microseconds
+while CLKG stayed low and VOUT fell. Its deck, run again with the skip controller's inner nodes
+saved, showed the cause: the enable flip-flop of ``skipctl`` (a kit ``dfrtp_1`` with D at VIN)
+lost its stored 1 at every falling CLK edge from 0.26 us on. Its slave node fell from 1.97 V to
+0.1 V in one 0.2 ns time step as the clock inverters switched, so the resets that follow it
+pulsed, and the skip-state pair left its valid states. The same cell alone at the same corner
+held its state in 300 of 300 seeds, and the same deck held it with a 0.02 ns step or with reltol
+5e-4 or 1e-4: the loss is numerical. The kit's standard-cell netlists carry no junction areas
+and no wiring, so inner nodes such as the one between the slave's clocked NMOS and its feedback
+NMOS have almost no capacitance. A tighter reltol was not a fix: at 5e-4 the nominal ``unreg``
+run at fast_cold dropped one CLKG edge at 2.86 us (caught by its half-period check), and 1e-4
+cost 60% in run time. Fix: the whole-circuit fixture and the ``skipctl`` bench put 1 fF from
+every node to ground (``.option cshunt``), a stand-in for the missing wiring and junctions. With
+it the deck of sample 2 held its state at the default tolerances and ran no slower.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any circuit existed, by reviewers who worked only from the
 requirements and the plan. A second reading of the plan added case S1. Cases R9 to R15 come from
-a reading of the first cut's clean-clone CI run and its waveforms, and S2 to S6 from a second
+a reading of the first cut's clean-clone CI run and its waveforms, R16 from the worst mismatch
+waveforms of a later one, and S2 to S6 from a second
 review round on the plan for the corners, the drawn core, the model and the logic. The table keeps each
 finding with the failing case, its severity, the fix, and the test or run that covers it. Where a
 run is named, its results are in the datasheet tables of the README. "Not yet run" means what it
@@ -168,6 +169,15 @@ says.
        cross-coupled through PB1 and PA1, and A2 and B2 are nested inside it. The delay stage is
        the cell ``delay``, instanced four times.
      - ``nonoverlap`` bench at every corner (dead time 0.58 to 2.43 ns) and ``make crossings``.
+   * - R16
+     - In sample 2 of ``light_trip`` at fast_cold (CI run of 81df040) SKIP pulsed every 200 ns
+       while CLKG stayed low. The enable flip-flop of ``skipctl``, a kit ``dfrtp_1``, lost its
+       stored 1 at each falling CLK edge; the loss is numerical (see the design failure notes).
+     - Figures from a run whose logic has failed; rows met for the wrong reason
+     - 1 fF from every node to ground in the whole-circuit fixture and the ``skipctl`` bench,
+       standing in for the wiring and junctions that the kit's standard-cell netlists leave out.
+     - The deck of that sample, run again, holds its state. ``light_trip`` at fast_cold and
+       ``skipctl`` at every corner in the CI run named in R14.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin

@@ -91,9 +91,13 @@ def unregulated_vout_min(waves, cycles_kept=20):
     cycles = clock_cycles(waves, waves.time[0], waves.time[-1])[-cycles_kept:]
     if len(cycles) < cycles_kept:
         raise MeasureError(f"the run holds fewer than {cycles_kept} whole clock cycles")
-    last = [average(waves.time, waves["vout"], begin, end) for begin, end in cycles[-2:]]
-    if abs(last[1] - last[0]) > SETTLED_CYCLES_V:
-        raise MeasureError(f"VOUT is not settled: the last two cycle means differ by {1e3 * abs(last[1] - last[0]):.1f} mV")
+    means = [average(waves.time, waves["vout"], begin, end) for begin, end in cycles]
+    if abs(means[-1] - means[-2]) > SETTLED_CYCLES_V:
+        raise MeasureError(f"VOUT is not settled: the last two cycle means differ by {1e3 * abs(means[-1] - means[-2]):.1f} mV")
+    # a slow approach passes the check above, so the window as a whole must not drift either
+    drift = np.mean(means[-2:]) - np.mean(means[:2])
+    if abs(drift) > SETTLED_CYCLES_V:
+        raise MeasureError(f"VOUT is not settled: it moves {1e3 * drift:+.1f} mV across the window")
     inside = (waves.time >= cycles[0][0]) & (waves.time <= cycles[-1][1])
     return float(waves["vout"][inside].min()), cycles
 

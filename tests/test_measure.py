@@ -271,6 +271,13 @@ def test_unsettled_unregulated_vout_fails():
         figures.unregulated_vout_min(unregulated(time, -3e-3))
 
 
+def test_slow_drift_across_the_window_fails():
+    # 0.5 mV a cycle passes the last-two-cycles check, but moves 9.5 mV across the 20-cycle window
+    time = timebase(2.52e-6, 0.1 * NS)
+    with pytest.raises(MeasureError, match="across the window"):
+        figures.unregulated_vout_min(unregulated(time, 0.5e-3))
+
+
 def test_unregulated_run_too_short_fails():
     time = timebase(1.0e-6, 0.1 * NS)
     with pytest.raises(MeasureError):
