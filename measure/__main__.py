@@ -19,8 +19,12 @@ POWER_NODES = ["iin", "iclk", "ibias", "vbias", "isink"]
 SWITCH_CURRENTS = ["imna", "imnb", "impa", "impb"]
 
 
+# the unregulated window: ten whole clock cycles, all alike once VOUT has settled
+UNREGULATED_CYCLES = 10
+
+
 def unregulated(waves, after):
-    vout_min, cycles = figures.unregulated_vout_min(waves)
+    vout_min, cycles = figures.unregulated_vout_min(waves, cycles_kept=UNREGULATED_CYCLES)
     begin, end = cycles[0][0], cycles[-1][1]
     figures.check_every_half_period(waves, begin, end)
     return {"vout_min": vout_min, "dead_time_min_ns": figures.dead_time_min_ns(waves, begin, end)}, begin

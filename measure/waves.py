@@ -47,8 +47,14 @@ def read(path, needed=()):
     if len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two samples")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise MeasureError(f"{path}: time does not increase")
+    # at a breakpoint ngspice can place two time points closer than the printed digits; the later
+    # of two rows with one time stamp is kept
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path} holds fewer than two distinct time points")
     waves = Waves({name: data[:, index] for index, name in enumerate(names)})
     for name in needed:
         waves[name]

@@ -23,6 +23,12 @@ def timebase(stop, step=0.05 * NS):
 
 # reading
 
+def test_repeated_time_stamp_keeps_the_later_row():
+    waves = read(CASES / "time_repeated.txt")
+    assert list(waves.time) == [0, 1e-9, 2e-9]
+    assert list(waves["vout"]) == [3.0, 3.2, 3.3]
+
+
 @pytest.mark.parametrize("name", ["garbled_row.txt", "no_header.txt", "short_row.txt", "time_backwards.txt",
                                   "not_a_number.txt", "empty.txt", "absent.txt"])
 def test_bad_file_fails(name):
