@@ -4,7 +4,7 @@
 * flip-flop have almost no capacitance. At the default tolerances a dfrtp_1 of skipctl lost its
 * stored 1 at a falling CLK edge in one mismatch sample, and at reltol 5e-4 another dropped a CLKG
 * edge at fast_cold. 1 fF from every node to ground stands in for the missing wiring and junctions;
-* with it the flip-flops hold, at no cost in run time.
+* with it the flip-flops hold, at up to 14% in run time.
 .option cshunt=1e-15
 
 .param clk_delay=0

@@ -229,4 +229,28 @@ NMOS have almost no capacitance. A tighter reltol was not a fix: at 5e-4 the nom
 run at fast_cold dropped one CLKG edge at 2.86 us (caught by its half-period check), and 1e-4
 cost 60% in run time. Fix: the whole-circuit fixture and the ``skipctl`` bench put 1 fF from
 every node to ground (``.option cshunt``), a stand-in for the missing wiring and junctions. With
-it the deck of sample 2 held its state at the default tolerances and ran no slower.
+it the deck of sample 2 held its state at the default tolerances, in the same time over its first
+2.5 us; over the first 3 us of sample 1 at fast_hot it took 14% longer.
+
+Idle run started with an unpumped well
+--------------------------------------
+
+In the clean-clone CI run of a9148af, ``idle`` at tt read a forward bias of 302 mV (VA above NW at
+the second restart, 21 us), against 162 mV in the run of 81df040. The run started from VOUT at
+3.0 V with EN rising at 20 ns, before the comparator's bias had settled: the pump ran unregulated
+for 0.25 us and lifted VOUT to 3.10 V, but NW, which the operating point had put at 2.70 V, reached
+only 3.0 V in that burst and stayed there through 17 us of skipping. At the first restarts VA boosted above a well that had never been
+pumped, a state that does not follow a real start-up. Fix: EN rises at 400 ns, once VIN, the
+comparator's bias and the well holds have settled. NW then reaches 3.63 V before the first trip,
+and the worst junction in the window read 165 mV at tt (``signoff sim signoff/withy_pump.toml idle
+--corner tt``, 20 us, on the working copy). The same run showed what long skips do: GB droops to
+2.07 V, VB and BY fall below VIN, and the first restart shares NW's charge with BY, which takes NW
+from 3.62 to 3.31 V.
+
+Repeated time stamp
+-------------------
+
+The same CI run lost ``unreg`` at slow_cold: ngspice wrote two rows at 3.61 us, closer than the
+printed digits, at a CLK breakpoint, and the waveform reader stopped on "time does not
+increase". The reader now keeps the later of two rows that share a time stamp and still fails on
+time that runs backwards.

@@ -73,11 +73,12 @@ says.
        is still 14 mV high after 3 us, and light and idle need 8 to 40 us before the first
        restart.
      - Risk of false passes by up to 15 mV
-     - unreg starts below the floor without uic (now 2.9 V for 7 us, see R14). vout_min is valid only when the last two
-       cycle means agree within 2 mV. Light and idle windows open at the first restart and need
+     - unreg starts below the settled level without uic (now 3.01 V for 3.5 us, see R14).
+       vout_min is valid only when the last two cycle means agree within 2 mV and the window as a
+       whole moves by no more than 2 mV. Light and idle windows open at the first restart and need
        two whole periods.
-     - Measurement tests for an unsettled window and for a window with one period, both of which
-       must fail.
+     - Measurement tests for an unsettled window, a window that drifts slowly and a window with
+       one period, all of which must fail.
    * - R8
      - Efficiency budget without the top-plate term, and switches under the capacitors, where
        met3 over met1 or met2 raises the bottom plate to about 0.75 pF a side.
@@ -126,8 +127,8 @@ says.
      - ``startup`` bench at every corner: t90 2.67 us at most (slow_cold) in the CI run of
        cf9383c, against 10.8 us in the CI run of 4d648b1. In the same run efficiency, reverse
        charge, the unregulated floor and the idle current moved by 0.5% at most.
-       well_forward_startup is still missed (0.53 to 0.80 V); the pending list records both
-       attempts.
+       well_forward_startup is still missed (0.53 to 0.80 V). The pending list records three
+       attempts and the causes that put the row out of reach without a start-up sequence.
    * - R11
      - The comparator bench took vdsat as 100 mV for the pair and 150 mV for the tail, so the
        saturation rows could not see a size or model change.
@@ -139,8 +140,8 @@ says.
      - Risk to regulated_min and regulated_max
      - ``light_trip``, a light-load run started just below the trip level, runs 8 fixed-seed
        mismatch samples at the corner of least margin for each row.
-     - regulated_min_mismatch at fast_cold (2.9696 V at least) and regulated_max_mismatch at
-       fast_hot (3.094 V at most) in the CI run of 4d648b1.
+     - regulated_min_mismatch at fast_cold (2.9619 V at least) and regulated_max_mismatch at
+       fast_hot (3.1006 V at most) in the CI run of c06e760.
    * - R13
      - Plate edges of 0.15 to 0.3 ns while both switches of a plate are off. The main p-well lagged
        a falling plate by up to 319 mV, and the extracted core raised this to 305 mV in
@@ -155,13 +156,17 @@ says.
      - CI time: the 29 runs of ``unreg`` took 5,600 of 10,000 simulated core-seconds, and the
        extracted core slows every run.
      - Breaks the 30-minute aim
-     - ``unreg`` starts at 2.9 V (below every floor) and runs 7 us, ``reg`` runs 7 us with its
-       window from 2 us, and the mismatch samples of the regulated level run on ``light_trip``.
-       Once the start-up path of R10 brought t90 under 3 us, ``startup`` runs 10 us and takes its
-       final value after 6 us. The settling checks are unchanged.
-     - CI time of the clean-clone run of 4d648b1: 31 minutes on 8 cores. The run of cf9383c,
-       with the start-up path, took 45 minutes, over the aim. The ``startup`` block adds about
-       13% to a whole-circuit run (``unreg`` at tt), and the rest of the difference was not traced.
+     - ``unreg`` starts at 3.01 V, below the settled level at every corner, runs 3.5 us and reads
+       ten whole cycles, which must not move by more than 2 mV across the window. ``reg`` runs
+       7 us with its window from 2 us, ``light`` 12 us from 0 V, ``light_trip`` 11.5 us,
+       ``startup`` 8 us with its final value after 6 us, and ``idle`` 27 us with EN at 400 ns.
+       The mismatch samples of the regulated level run on ``light_trip``.
+     - CI time of the clean-clone run of c06e760: 42 minutes on 8 cores, against 45 for cf9383c
+       and 31 for 4d648b1; over the aim, and open. Its simulated core-seconds (18,876) are close
+       to those of 81df040 (19,093) although the benches are shorter: the unchanged
+       ``nonoverlap`` and ``comparator`` decks took 1.2 and 1.5 times as long, and the 1 fF per
+       node of R16 costs 14% in a light-load run. ``reg`` doubled (2,105 core-seconds against
+       934), which was not traced.
    * - R15
      - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
      - Form differs from the specification
@@ -176,8 +181,9 @@ says.
      - Figures from a run whose logic has failed; rows met for the wrong reason
      - 1 fF from every node to ground in the whole-circuit fixture and the ``skipctl`` bench,
        standing in for the wiring and junctions that the kit's standard-cell netlists leave out.
-     - The deck of that sample, run again, holds its state. ``light_trip`` at fast_cold and
-       ``skipctl`` at every corner in the CI run named in R14.
+     - The deck of that sample, run again, holds its state. In the CI run of c06e760 samples 2
+       and 6 at fast_cold show SKIP edges only at restarts (4 and 5 in 11.5 us), and ``skipctl``
+       meets its rows at every corner.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin

@@ -38,8 +38,8 @@ VIN.
 
 ## Results
 
-The extracted figures come from one run of `bash .ci/run` in a clean clone of commit cf9383c
-(45 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
+The extracted figures come from one run of `bash .ci/run` in a clean clone of commit c06e760
+(42 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
 `auxpump` are extracted from the drawn core (capacitance only) and every other block is
 schematic. The schematic figures come from the clean-clone CI run of commit 931eb55, with
 estimated wire loads in place of the drawn core, the first phase generator and the first driver,
@@ -47,43 +47,49 @@ and with the reverse-charge figure still counting every backward sample at the s
 terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
 fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The commits after cf9383c change documentation and the wording of one reason on the
+which is not built yet. The commits after c06e760 change documentation and the wording of one reason on the
 pending list.
 
-| Row | Limit | Schematic, 931eb55 | Extracted, cf9383c | Where (extracted) | Status |
+| Row | Limit | Schematic, 931eb55 | Extracted, c06e760 | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.00939 V | slow_hot | met |
-| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.9083 % | fast_hot | met |
-| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0655909 % | fast_hot | met |
-| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.257 ns | slow_cold | met |
-| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.01165 V | slow_cold | met |
-| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 2.66898 us | slow_cold | met |
-| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99704 V | fast_cold | met |
-| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05772 V | fast_hot | met |
-| Input current at no load, tt | at most 30 | 11.7003 uA | 12.0775 uA | tt | met |
-| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00622 V | tt | met |
-| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00316 V | slow_cold | met |
-| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 74.565 % | tt | stretch, met |
-| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 39.9971 mV | fast_hot | stretch, missed |
+| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01037 V | slow_hot | met |
+| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.4796 % | fast_hot | met |
+| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0625398 % | fast_hot | met |
+| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.35912 ns | slow_cold | met |
+| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.01241 V | slow_cold | met |
+| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 2.66919 us | slow_cold | met |
+| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99754 V | slow_cold | met |
+| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05765 V | fast_hot | met |
+| Input current at no load, tt | at most 30 | 11.7003 uA | 13.4331 uA | tt | met |
+| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00486 V | tt | met |
+| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00212 V | slow_cold | met |
+| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 73.9882 % | tt | stretch, met |
+| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 40.889 mV | fast_hot | stretch, missed |
 | Model against transistors | at most 50 | not built | not built | | open |
 
-The verdict of the cf9383c run is SIGNOFF OPEN: every failure stands on the pending list. Besides
+The verdict of the c06e760 run is SIGNOFF OPEN: every failure stands on the pending list. Besides
 the rows above, the project's own rows hold each block to its budget (comparator delay below
 30 ns at 10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in
 20 ns, skip controller function) and hold every well junction of the core below 300 mV of forward
-bias. Of the well rows, only the one at power-up is not met (0.53 to 0.80 V, worst at fast_cold).
-NW is now held at VIN while EN is low, but VB rises above NW during the supply ramp and the main
-p-wells lag the first plate falls; the pending list records the attempts. After each restart at
-light load the worst junction stays at 274 mV (fast_cold).
+bias. Of the well rows, only the one at power-up is not met (0.53 to 0.80 V, worst at slow_cold).
+NW is held at VIN while EN is low, but VB rises above NW during the supply ramp, VA above NW at
+the first boost, and the main p-wells lag the first plate falls. Three recorded attempts on the
+pending list did not meet it, and the row needs a start-up sequence that primes the auxiliary
+pump, the bulk doubler and the wells before the first boost. After each restart at light load the
+worst junction stays at 274 mV (fast_cold), and at no load at 165 mV (tt).
 The regulated floor and peak are also run with 8 fixed-seed mismatch samples on `light_trip`, a
-light-load run started just below the trip level: the lowest floor is 2.96194 V at fast_cold and
-the highest peak 3.10092 V at fast_hot. The planted divider fault is caught by the divider row at
+light-load run started just below the trip level: the lowest floor is 2.96193 V at fast_cold and
+the highest peak 3.10064 V at fast_hot. The planted divider fault is caught by the divider row at
 every corner.
 
-CI took 45 minutes on 8 cores, over the 30-minute aim and against 31 minutes for 4d648b1. The
-`startup` block adds about 13% to a whole-circuit run (`unreg` at tt, 195 s against 173 s for a
-copy without the block, both run side by side with `signoff sim`). The rest of the difference was
-not traced.
+CI took 42 minutes on 8 cores, over the 30-minute aim. The whole-circuit benches are shorter than
+in the run of cf9383c (45 minutes): `unreg` 3.5 us on a ten-cycle window, `light` 12 us,
+`light_trip` 11.5 us, `startup` 8 us and `idle` 27 us. The simulated core-seconds fell only from
+19,093 in the run of 81df040 to 18,876, for two reasons read from the two runs: the unchanged
+`nonoverlap` and `comparator` decks took 1.2 and 1.5 times as long, so the machine ran slower, and
+the 1 fF from every node to ground that keeps the kit's flip-flops from losing their state costs
+14% in a light-load run (3 us of `light_trip` at fast_hot, 114 s against 100 s side by side).
+`reg` took 2,105 core-seconds against 934, which was not traced.
 
 ## Drawn core
 
