@@ -226,11 +226,13 @@ held its state in 300 of 300 seeds, and the same deck held it with a 0.02 ns ste
 5e-4 or 1e-4: the loss is numerical. The kit's standard-cell netlists carry no junction areas
 and no wiring, so inner nodes such as the one between the slave's clocked NMOS and its feedback
 NMOS have almost no capacitance. A tighter reltol was not a fix: at 5e-4 the nominal ``unreg``
-run at fast_cold dropped one CLKG edge at 2.86 us (caught by its half-period check), and 1e-4
-cost 60% in run time. Fix: the whole-circuit fixture and the ``skipctl`` bench put 1 fF from
+run at fast_cold dropped one CLKG edge at 2.86 us (caught by its half-period check; ``signoff sim
+signoff/withy_pump.toml unreg --corner fast_cold`` on a working copy), and 1e-4 cost 60% in run
+time over the first 2.5 us of the deck of sample 2. Fix: the whole-circuit fixture and the ``skipctl`` bench put 1 fF from
 every node to ground (``.option cshunt``), a stand-in for the missing wiring and junctions. With
 it the deck of sample 2 held its state at the default tolerances, in the same time over its first
-2.5 us; over the first 3 us of sample 1 at fast_hot it took 14% longer.
+2.5 us; over the first 3 us of sample 1 at fast_hot, from the clean-clone CI run of a9148af, it
+took 14% longer.
 
 Idle run started with an unpumped well
 --------------------------------------

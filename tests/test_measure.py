@@ -6,7 +6,7 @@ import pytest
 import synthetic
 
 from measure import MeasureError, figures
-from measure.__main__ import main
+from measure.__main__ import UNREGULATED_CYCLES, main
 from measure.waves import Waves, read
 
 CASES = Path(__file__).parent / "cases"
@@ -278,10 +278,11 @@ def test_unsettled_unregulated_vout_fails():
 
 
 def test_slow_drift_across_the_window_fails():
-    # 0.5 mV a cycle passes the last-two-cycles check, but moves 9.5 mV across the 20-cycle window
+    # 0.5 mV a cycle passes the last-two-cycles check, but moves 4.5 mV across the ten-cycle window
+    # that the unreg bench reads
     time = timebase(2.52e-6, 0.1 * NS)
     with pytest.raises(MeasureError, match="across the window"):
-        figures.unregulated_vout_min(unregulated(time, 0.5e-3))
+        figures.unregulated_vout_min(unregulated(time, 0.5e-3), cycles_kept=UNREGULATED_CYCLES)
 
 
 def test_unregulated_run_too_short_fails():

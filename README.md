@@ -88,7 +88,8 @@ in the run of cf9383c (45 minutes): `unreg` 3.5 us on a ten-cycle window, `light
 19,093 in the run of 81df040 to 18,876, for two reasons read from the two runs: the unchanged
 `nonoverlap` and `comparator` decks took 1.2 and 1.5 times as long, so the machine ran slower, and
 the 1 fF from every node to ground that keeps the kit's flip-flops from losing their state costs
-14% in a light-load run (3 us of `light_trip` at fast_hot, 114 s against 100 s side by side).
+14% in a light-load run (the first 3 us of the deck of `light_trip` sample 1 at fast_hot from the
+clean-clone CI run of a9148af, 114 s against 100 s side by side).
 `reg` took 2,105 core-seconds against 934, which was not traced.
 
 ## Drawn core
