@@ -47,7 +47,7 @@ and with the reverse-charge figure still counting every backward sample at the s
 terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
 125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
 fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The commits after c06e760 change documentation, one comment in the bench fixture and the wording of one reason on the
+which is not built yet. The commits after c06e760 change documentation, one comment in the bench fixture, one measurement test and the wording of one reason on the
 pending list.
 
 | Row | Limit | Schematic, 931eb55 | Extracted, c06e760 | Where (extracted) | Status |
