@@ -3,7 +3,7 @@ CONFIG ?= signoff/withy_pump.toml
 CORNER ?= tt
 BENCH ?= reg
 
-.PHONY: deps test signoff sim layout layout-png crossings phase-sweep clean
+.PHONY: deps test signoff sim layout layout-png crossings phase-sweep logic equivalence flow model-lint model-records clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -25,12 +25,34 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py build/gds doc/core.png
 
+# skip controller RTL: bench and reset test, proof against the cells, OpenROAD flow
+logic:
+	bash rtl/logic.sh
+
+equivalence:
+	bash rtl/equivalence.sh
+
+flow:
+	bash flow/run.sh
+
 # outside CI: block benches at the crossings of the ranges, and the light bench against the clock phase
 crossings: layout
 	signoff run sweeps/crossings.toml
 
 phase-sweep: layout
 	signoff run sweeps/phase.toml
+
+# the model in both simulators
+model-lint:
+	mkdir -p build
+	verilator --lint-only -Wall --timing --top-module withy_pump rtl/skipctl.sv model/withy_pump.sv
+	iverilog -g2012 -Wall -o build/withy_pump_model.vvp rtl/skipctl.sv model/withy_pump.sv
+
+# outside CI: the model's long records, with the parameters of a model bench run at tt
+model-records: layout
+	rm -rf build/model_records
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_records
+	$(PYTHON) -m model.records build/model_records doc/model_records
 
 clean:
 	rm -rf build .pytest_cache

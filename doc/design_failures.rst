@@ -256,3 +256,118 @@ The same CI run lost ``unreg`` at slow_cold: ngspice wrote two rows at 3.61 us, 
 printed digits, at a CLK breakpoint, and the waveform reader stopped on "time does not
 increase". The reader now keeps the later of two rows that share a time stamp and still fails on
 time that runs backwards.
+
+Well below VOUT through a long disable
+--------------------------------------
+
+While EN is low, ``startup`` held NW at VIN only while VOUT was below VIN - abs(Vtp). From a
+charged rail nothing held NW at all. In a debug copy of the ``reenable`` deck at fast_cold (extracted
+core, EN high from 0.4 us, low from 2.5 to 42.5 us, 45.5 us in all), the divider drew VOUT from 3.10
+to 2.72 V while NW leaked from 3.4 to 2.05 V, so VOUT and VB (held at VOUT by MPB) stood above NW by
+up to 0.68 V, above 0.5 V for 11.3 us. At the EN edge NW fell by a further 0.3 V, and the first boost
+lifted VA and BX above NW by 1.14 V. At slow_cold the same run (0.5 ns maximum step) kept NW above
+VOUT through the disable (2.95 V against 2.77 V after 40 us), and the first boost gave 0.77 V.
+
+The ``reenable`` bench stands for this case in 3 us. Its operating point is taken with VOUT at
+2.72 V and with GA, BY and BZA at the levels that the long run leaves, so that the rest of the core
+starts from its leakage-settled state, and EN rises at 1 us. At fast_cold it reads 1140 mV at the
+first boost, as the long run does, and 733 mV while disabled, against 676 mV (NW starts at 1.99 V
+instead of 2.05 V). At the slow corners NW leaks far more slowly, so there the start stands for a
+longer disable.
+
+Fix: a selector in ``startup`` ties NW to VOUT while EN is low and VOUT is above VIN - abs(Vtp),
+where the hold to VIN is off, so there is no path from VOUT to VIN. A detector (a PMOS from VIN
+gated by VOUT, against a weak sink) drives the gate of a PMOS from VOUT, and a series PMOS gated
+by EN_HIGH turns the path off while EN is high. In ``reenable`` the disabled part now reads 1 to
+7 mV, against 140 to 733 mV as drawn. The first boost still lifts VA above NW, and the row stays
+on the pending list.
+
+Pass pair and hold-off conducting together
+------------------------------------------
+
+With the selector in place, NW still fell from 2.71 to 2.39 V within 3 ns of the EN edge in
+``reenable`` at fast_cold. HIGH falls at once when START rises, but HIGH_B rises through its weak
+pull-up, so the pass pair of the parked side pulled SGB to 0 V while its hold-off PMOS, gated by
+HIGH_B, still held SGB at NW.
+
+Fix: the pass pairs are gated from late copies of HIGH and HIGH_B, two NW-powered inverters after
+HIGH_B, so they turn on only once the hold-off PMOS is off. The fall at the EN edge is now 0.17 V,
+the rest being the gate charge of the pass pairs and the level shifters.
+
+.. list-table:: ``reenable`` (``signoff sim``, extracted core), well figure in mV
+   :header-rows: 1
+
+   * - Corner
+     - As drawn
+     - As drawn, EN low
+     - Selector
+     - Selector and late pass pairs
+     - EN low, both fixes
+   * - tt
+     - 1036
+     - 411
+     - 943
+     - 808
+     - 4
+   * - slow_cold
+     - 1129
+     - 657
+     - 935
+     - 800
+     - 7
+   * - slow_hot
+     - 856
+     - 141
+     - 820
+     - 759
+     - 1
+   * - fast_cold
+     - 1140
+     - 733
+     - 971
+     - 814
+     - 5
+   * - fast_hot
+     - 866
+     - 140
+     - 851
+     - 810
+     - 2
+
+The worst junction is VA over NW at the first boost in every column but the EN-low ones. The other
+benches, rerun at tt and at the corner of least margin of their rows, met every row they met
+before; the ``startup`` well figure moved from 799 to 805 mV at slow_cold.
+
+Main phases held back to prime NW (not kept)
+--------------------------------------------
+
+With the selector in place, both main plates were held low while EN was low and for about 230 ns
+after it rose (a 0.42/20 um PMOS charging 200 fF, gating A1 and B1 in ``nonoverlap``), while the
+auxiliary pump ran alone and two PMOS from GA and GB pumped NW. NW reached 3.4 V before the first
+main boost and VA stayed below NW. The ``reenable`` figure fell to 328 mV at fast_cold (the p-well
+lag at the first plate fall) but read 465 mV at slow_cold and 1038 mV at fast_hot (debug decks).
+With both plates low, BX and BY sit at VIN, so MP5 and MP6 of the bulk doubler both conduct. They
+drain NW into VIN and charge BY up to NW after each fall of GB, and the first rise of PB1 then lifts
+BY above NW by up to 1.0 V. The change also needed new ports on ``nonoverlap`` and ``startup``.
+
+Both main plates held low while EN is low (not kept)
+----------------------------------------------------
+
+In the ``startup`` bench, A1 and B1 were gated by EN in ``nonoverlap`` so that PB1 is not parked high
+during the supply ramp (debug decks). VB and BY no longer rise above NW during the ramp (619 to
+below 200 mV at slow_cold), but the p-wells stand 0.59 V above the plates during the ramp, and the
+first boost lifts BX above the unpumped NW by 1.13 V at slow_cold and 1.15 V at fast_cold, against
+0.80 V as drawn at both corners.
+
+Mismatch peak read from the forced start
+----------------------------------------
+
+``light_trip`` starts VOUT at 2.97 V by ``.ic``, while the auxiliary pump, NW and the plates start
+from an operating point that no running pump has, so the first transfer lifts VOUT by about
+0.12 V. In 14 of the 16 samples of the clean-clone CI run of c06e760, ``vout_max`` was this first
+packet (3.085 to 3.088 V at 0.24 to 0.36 us, whatever the sample's offset). Reading the peak from
+the first restart was not enough: in sample 8 at fast_hot (``signoff sim`` on the working copy) the
+comparator released inside that first packet, at 0.31 us, and the window still held it, with a
+well figure of 903 mV. Fix: ``light_trip`` reads the floor, the peak and the wells from the first
+restart after 1 us. The eight samples at fast_hot then read peaks of 3.024 to 3.101 V, which rise
+with the sample's offset, and wells of 240 to 267 mV.

@@ -56,13 +56,27 @@ def startup(waves, after):
     else:
         _, cycles = figures.unregulated_vout_min(waves, cycles_kept=10)
         final = average(waves.time, waves["vout"], cycles[-2][0], cycles[-1][1])
-    return {"t90_us": figures.t90_us(waves, final), "vout_final": final}, waves.time[0]
+    values = {"t90_us": figures.t90_us(waves, final), "vout_final": final}
+    for (anode, cathode), (worst, above) in figures.junction_table(waves).items():
+        name = f"{'vss' if anode == 'ground' else anode}_{cathode}"
+        values[f"junction_{name}_mv"] = worst
+        values[f"junction_{name}_above_ns"] = above
+    return values, waves.time[0]
 
 
 def light(waves, after):
     periods = figures.regulation_periods(waves, after)
     stats = figures.vout_statistics(waves, [(periods[0][0], waves.time[-1])])
     return {"vout_min": stats["vout_min"], "vout_max": float(waves["vout"].max()), "periods": len(periods)}, periods[0][0]
+
+
+def light_from_restart(waves, after):
+    """As light, but the peak too is read from the first restart after the given time. A run started
+    near the trip level by .ic begins from a state that no running pump has, so its first transfer
+    is no regulated peak."""
+    values, begin = light(waves, after)
+    values["vout_max"] = float(waves.window(begin, waves.time[-1])["vout"].max())
+    return values, begin
 
 
 def idle(waves, after):
@@ -72,12 +86,35 @@ def idle(waves, after):
             "periods": len(periods)}, begin
 
 
+def reenable(waves, after):
+    """Recovery from a disable: VOUT at EN's rising edge, the lowest VOUT from that edge on, and the
+    time from that edge to the comparator's first trip (SKIP rising). The well figure is read over
+    the whole run, the disabled part included."""
+    rising = figures.edges(waves, "en", +1)
+    if not len(rising):
+        raise MeasureError("EN never rises")
+    start = rising[0]
+    late = waves.window(start, waves.time[-1])
+    if np.ptp(late["skip"]) < 0.5 * np.max(late["vin"]):
+        raise MeasureError("SKIP never toggles after EN rises, so the rail has not recovered")
+    trips = figures.edges(late, "skip", +1)
+    if not len(trips):
+        raise MeasureError("SKIP never rises after EN rises, so the rail has not recovered")
+    return {
+        "vout_enable": float(np.interp(start, waves.time, waves["vout"])),
+        "vout_min": float(late["vout"].min()),
+        "recovery_us": 1e6 * (trips[0] - start),
+    }, waves.time[0]
+
+
 BENCHES = {
     "unreg": (unregulated, PHASE_NODES),
     "reg": (regulated, PHASE_NODES + POWER_NODES + ["skip"] + SWITCH_CURRENTS),
     "startup": (startup, ["en", "clk", "skip"]),
     "light": (light, ["skip"]),
+    "light_trip": (light_from_restart, ["skip"]),
     "idle": (idle, ["skip", "iin", "ibias"]),
+    "reenable": (reenable, ["en", "skip"]),
 }
 
 

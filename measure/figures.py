@@ -206,8 +206,25 @@ def t90_us(waves, final):
     return 1e6 * (reach[0] - start)
 
 
-def well_forward_mv(waves):
-    def level(name):
-        return 0 * waves.time if name == "ground" else waves[name]
+def junction_bias(waves, anode, cathode):
+    anode_level = 0 * waves.time if anode == "ground" else waves[anode]
+    return anode_level - waves[cathode]
 
-    return 1e3 * max(float(np.max(level(anode) - level(cathode))) for anode, cathode in JUNCTIONS)
+
+def well_forward_mv(waves):
+    return 1e3 * max(float(np.max(junction_bias(waves, anode, cathode))) for anode, cathode in JUNCTIONS)
+
+
+# above this forward bias a junction of the core injects noticeably
+INJECTION_V = 0.5
+
+
+def junction_table(waves):
+    """For each well junction: its worst forward bias (mV) and the whole time it spends above
+    INJECTION_V (ns), summed over the run."""
+    table = {}
+    for anode, cathode in JUNCTIONS:
+        bias = junction_bias(waves, anode, cathode)
+        above = np.where(bias > INJECTION_V, 1.0, 0.0)
+        table[(anode, cathode)] = (1e3 * float(np.max(bias)), 1e9 * integral(waves.time, above, waves.time[0], waves.time[-1]))
+    return table

@@ -369,3 +369,143 @@ def test_well_forward_takes_the_worst_junction(first, second):
 def test_well_forward_reads_reverse_bias_as_negative():
     time = timebase(100 * NS)
     assert figures.well_forward_mv(waves_of(time, synthetic.quiet(time))) == pytest.approx(0, abs=1e-6)
+
+
+def test_junction_table_known_answer():
+    time = timebase(200 * NS, 0.01 * NS)
+    columns = synthetic.quiet(time)
+    # pwa at VIN + 0.6 V for 5 ns with 0.2 ns edges, va at VIN: 600 mV forward, above 0.5 V for 4.87 ns
+    columns["pwa"] = columns["pwa"] + synthetic.pulse(time, 20 * NS, 25 * NS, 0.6)
+    # a second excursion, 0.4 V, never counts as above 0.5 V
+    columns["vb"] = columns["vb"] + synthetic.pulse(time, 100 * NS, 140 * NS, 2.2)
+    table = figures.junction_table(waves_of(time, columns))
+    worst, above = table[("pwa", "va")]
+    assert worst == pytest.approx(600, abs=1)
+    assert above == pytest.approx(5.0 - 0.2 * 5 / 6 + 0.2 / 6, abs=0.02)
+    worst, above = table[("vb", "nw")]
+    assert worst == pytest.approx(400, abs=1)
+    assert above == 0
+    assert table[("vout", "nw")][0] == pytest.approx(-600, abs=1)
+
+
+def test_startup_prints_each_junction(tmp_path, capsys):
+    time = timebase(20e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, rising_rail(time, []))
+    assert main(["startup", "--after", "8e-6", "--file", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["junction_pwa_va_mv"]) == pytest.approx(0, abs=1e-3)
+    assert float(printed["junction_vss_ga_mv"]) == pytest.approx(-1620, abs=1)
+    assert float(printed["junction_vout_nw_above_ns"]) == 0
+
+
+# light-load peak
+
+def spiked_before_restart(time):
+    """regulating(), with VOUT 0.2 V higher for 20 ns before the first restart at 0.1 us."""
+    waves = regulating(time, 5)
+    columns = dict(waves.columns)
+    columns.pop("time")
+    columns["vout"] = columns["vout"] + synthetic.pulse(time, 0.04e-6, 0.06e-6, 0.2)
+    return columns
+
+
+@pytest.mark.parametrize("bench, peak", [("light", 3.2), ("light_trip", 3.02)])
+def test_light_trip_reads_the_peak_from_the_first_restart(tmp_path, capsys, bench, peak):
+    time = timebase(4.2e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, spiked_before_restart(time))
+    assert main([bench, "--file", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["vout_max"]) == pytest.approx(peak, abs=0.02)
+
+
+# re-enable after a disable
+
+def reenabled(time, disabled_bias=0.5, enabled_bias=0.2, trip=1.6e-6):
+    """EN rises at 1 us. VOUT sits at 2.7 V, dips to 2.68 V at 1.1 us and climbs to 3.0 V by 1.5 us;
+    SKIP rises at the trip. VOUT stands above NW by disabled_bias at 0.5 us and a plate above NW by
+    enabled_bias at 1.2 us."""
+    columns = synthetic.quiet(time, vin=1.98, vout=2.7)
+    columns["clk"] = synthetic.square(time, 10 * NS, 1.98)
+    columns["en"] = synthetic.steps(time, [(1e-6, 1)], 0, 1.98, 1 * NS)
+    columns["skip"] = synthetic.steps(time, [(trip, 1)] if trip else [], 0, 1.98, 1 * NS)
+    dip = np.interp(time, [0, 1e-6, 1.1e-6, 1.5e-6, 1], [2.7, 2.7, 2.68, 3.0, 3.0])
+    columns["vout"] = dip
+    columns["nw"] = np.maximum(dip, 2 * 1.98) - synthetic.pulse(time, 0.5e-6, 0.52e-6, 2 * 1.98 - 2.7 + disabled_bias)
+    columns["va"] = columns["va"] + synthetic.pulse(time, 1.2e-6, 1.202e-6, 2 * 1.98 - 1.98 + enabled_bias)
+    return columns
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+
+
+def test_reenable_known_answer(tmp_path, capsys):
+    time = timebase(2.5e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, reenabled(time))
+    assert main(["reenable", "--file", str(path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["vout_enable"] == pytest.approx(2.7, abs=1e-3)
+    assert printed["vout_min"] == pytest.approx(2.68, abs=1e-3)
+    assert printed["recovery_us"] == pytest.approx(0.6, abs=2e-3)
+    assert printed["well_forward_mv"] == pytest.approx(500, abs=2)
+
+
+@pytest.mark.parametrize("disabled, enabled", [(0.45, 0.2), (0.2, 0.45)])
+def test_reenable_reads_the_wells_over_the_whole_run(tmp_path, capsys, disabled, enabled):
+    time = timebase(2.5e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, reenabled(time, disabled, enabled))
+    assert main(["reenable", "--file", str(path)]) == 0
+    assert printed_figures(capsys)["well_forward_mv"] == pytest.approx(450, abs=2)
+
+
+def test_reenable_fails_when_the_rail_never_trips(tmp_path, capsys):
+    time = timebase(2.5e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, reenabled(time, trip=None))
+    assert main(["reenable", "--file", str(path)]) == 1
+    assert "not recovered" in capsys.readouterr().err
+
+
+def test_reenable_fails_when_en_never_rises(tmp_path, capsys):
+    time = timebase(2.5e-6, 1 * NS)
+    columns = reenabled(time)
+    columns["en"] = 0 * time
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, columns)
+    assert main(["reenable", "--file", str(path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_reenable_fails_on_a_missing_vector(tmp_path, capsys):
+    time = timebase(2.5e-6, 1 * NS)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, reenabled(time))
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "skip"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert main(["reenable", "--file", str(path)]) == 1
+    assert "skip" in capsys.readouterr().err
+
+
+def test_reenable_fails_on_a_garbled_file(capsys):
+    assert main(["reenable", "--file", str(CASES / "garbled_row.txt")]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.37), (0.37, 0.35)])
+def test_reenable_takes_the_lowest_vout_in_either_order(tmp_path, capsys, first, second):
+    # dips from 3.0 V to 2.65 and 2.63 V, both below the 2.68 V dip after EN
+    time = timebase(2.5e-6, 1 * NS)
+    columns = reenabled(time)
+    columns["vout"] = columns["vout"] - synthetic.pulse(time, 1.6e-6, 1.62e-6, first) \
+        - synthetic.pulse(time, 1.8e-6, 1.82e-6, second)
+    path = tmp_path / "waves.txt"
+    synthetic.write(path, time, columns)
+    assert main(["reenable", "--file", str(path)]) == 0
+    assert printed_figures(capsys)["vout_min"] == pytest.approx(2.63, abs=1e-3)
