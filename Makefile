@@ -3,7 +3,7 @@ CONFIG ?= signoff/withy_pump.toml
 CORNER ?= tt
 BENCH ?= reg
 
-.PHONY: deps test signoff sim layout layout-png crossings phase-sweep logic equivalence flow model-lint model-records clean
+.PHONY: deps test signoff sim layout layout-png crossings phase-sweep logic equivalence flow datasheet model-lint model-records clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -53,6 +53,14 @@ model-records: layout
 	rm -rf build/model_records
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_records
 	$(PYTHON) -m model.records build/model_records doc/model_records
+
+# outside CI: the datasheet's tables and curves from one sign-off run's output, named by RUN_NAME
+RUN ?= build/signoff/withy_pump
+RUN_NAME ?= the working copy
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r doc/requirements.txt
+	$(PYTHON) doc/tables.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) doc/plots.py doc/model_records $(RUN) "$(RUN_NAME)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -39,14 +39,6 @@ xnhigh_b HIGH_B START_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 xphigh HIGH HIGH_B NW NW sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the pull-downs win at 1.62 V
 xphigh_b HIGH_B HIGH NW NW sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xphigh
 
-* late copies for the pass pairs
-* the pass pairs turn on only once HIGH_B has turned the hold-off pmos off. Driven from HIGH and HIGH_B
-* directly, a pass pair and its hold-off pmos conducted together at the EN edge and drew 0.15 V from NW.
-xphigh_late HIGH_LATE HIGH_B NW NW sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, so HIGH_LATE falls late on HIGH_B
-xnhigh_late HIGH_LATE HIGH_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xphigh_late
-xphigh_b_late HIGH_B_LATE HIGH_LATE NW NW sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnhigh_b_late HIGH_B_LATE HIGH_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * well hold while disabled
 * NW is held at VIN while EN is low, so it does not float below the plates before the first boost.
 * The series device on VOUT keeps the hold off while a rail is still up.
@@ -56,15 +48,6 @@ xpen_high EN_HIGH EN_HIGH_B NW NW sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1
 xpen_high_b EN_HIGH_B EN_HIGH NW NW sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xphigh
 xhold hold EN_HIGH NW NW sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold_out VIN VOUT hold NW sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* well selector while disabled
-* from a charged rail the hold above is off and NW leaks below VOUT, which then forward-biases the
-* plate and VOUT junctions of the main pmos. SEL falls once VOUT passes VIN - |Vtp|, where the hold
-* is off, so NW follows VOUT while EN is low and no path runs from VOUT to VIN. Off while EN is high.
-xsel_det SEL VOUT VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_sink SEL VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the detector wins
-xsel_out sel_mid SEL VOUT NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ holds NW against its leakage within a few mV
-xsel_en NW EN_HIGH sel_mid NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ as xsel_out
 
 * side A gate, low while PA1 is up
 * PA1 passes a delay stage, so the switch turns on after the plate has risen and off as soon as
@@ -78,10 +61,10 @@ xnna2 na_stack1 pa1_late na_stack2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.8
 xnna3 na_stack2 START VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * side A pass pair and hold-off
-* the nfet gate is at NW in start-up mode, because from VIN it passed the high level too slowly and
-* MSA conducted backwards as the plate fell
-xtna na HIGH_B_LATE SGA VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xtpa na HIGH_LATE SGA NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* the nfet gate is at NW, because from VIN it passed the high level too slowly and MSA conducted
+* backwards as the plate fell
+xtna na HIGH_B SGA VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xtpa na HIGH SGA NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xoffa SGA HIGH_B NW NW sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds MSA off at NW outside start-up
 
 * side B gate
@@ -94,8 +77,8 @@ xnnb2 nb_stack1 pb1_late nb_stack2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.8
 xnnb3 nb_stack2 START VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * side B pass pair and hold-off
-xtnb nb HIGH_B_LATE SGB VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xtpb nb HIGH_LATE SGB NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xtnb nb HIGH_B SGB VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xtpb nb HIGH SGB NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xoffb SGB HIGH_B NW NW sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring to the core

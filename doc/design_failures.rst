@@ -275,12 +275,12 @@ first boost, as the long run does, and 733 mV while disabled, against 676 mV (NW
 instead of 2.05 V). At the slow corners NW leaks far more slowly, so there the start stands for a
 longer disable.
 
-Fix: a selector in ``startup`` ties NW to VOUT while EN is low and VOUT is above VIN - abs(Vtp),
+Tried: a selector in ``startup`` that ties NW to VOUT while EN is low and VOUT is above VIN - abs(Vtp),
 where the hold to VIN is off, so there is no path from VOUT to VIN. A detector (a PMOS from VIN
 gated by VOUT, against a weak sink) drives the gate of a PMOS from VOUT, and a series PMOS gated
 by EN_HIGH turns the path off while EN is high. In ``reenable`` the disabled part now reads 1 to
 7 mV, against 140 to 733 mV as drawn. The first boost still lifts VA above NW, and the row stays
-on the pending list.
+on the pending list. The selector is not kept (see "Well selector and the unregulated bench").
 
 Pass pair and hold-off conducting together
 ------------------------------------------
@@ -290,9 +290,10 @@ With the selector in place, NW still fell from 2.71 to 2.39 V within 3 ns of the
 pull-up, so the pass pair of the parked side pulled SGB to 0 V while its hold-off PMOS, gated by
 HIGH_B, still held SGB at NW.
 
-Fix: the pass pairs are gated from late copies of HIGH and HIGH_B, two NW-powered inverters after
-HIGH_B, so they turn on only once the hold-off PMOS is off. The fall at the EN edge is now 0.17 V,
-the rest being the gate charge of the pass pairs and the level shifters.
+Tried: the pass pairs gated from late copies of HIGH and HIGH_B, two NW-powered inverters after
+HIGH_B, so they turn on only once the hold-off PMOS is off. The fall at the EN edge was then 0.17 V,
+the rest being the gate charge of the pass pairs and the level shifters. Not kept, with the
+selector.
 
 .. list-table:: ``reenable`` (``signoff sim``, extracted core), well figure in mV
    :header-rows: 1
@@ -335,8 +336,25 @@ the rest being the gate charge of the pass pairs and the level shifters.
      - 2
 
 The worst junction is VA over NW at the first boost in every column but the EN-low ones. The other
-benches, rerun at tt and at the corner of least margin of their rows, met every row they met
-before; the ``startup`` well figure moved from 799 to 805 mV at slow_cold.
+benches, rerun with ``signoff sim`` at tt and at the corner of least margin of their rows, met every
+row they met before; the ``startup`` well figure moved from 799 to 805 mV at slow_cold.
+
+Well selector and the unregulated bench
+---------------------------------------
+
+The clean-clone CI run of 82adb13, with the selector and the late pass pairs in ``startup``, lost
+``unreg`` at three corners. At fast_hot CLKG missed its edge at 2.91 us: a rerun of that deck with
+the skip controller's nodes saved showed the toggle flip-flop ``xqp`` (a kit ``dfrtp_1``) holding
+its 1 through a rising CLK edge with its D at 0 for 50 ns before it. The same deck with 3 fF from
+every node to ground, or with reltol 5e-4, kept every edge, so the miss is numerical, like R16's
+in the design review. At fast_cold and slow_cold
+the forced start settled too slowly for the drift check (2.4 mV across the window): at the
+operating point the selector holds NW at VOUT, and the plates VA and VB then start at 2.6 V
+instead of 3.0 V, so the first transfers are small and VOUT dips to 2.97 V before it climbs with
+a time constant of about 1 us. The same decks with the ``startup`` of c78b516 met their rows at all
+three corners (``signoff sim`` on a copy of 82adb13). Both changes were taken out. Keeping them
+needs an ``unreg`` start that no longer depends on the operating point of the plates, and the
+larger shunt or the tighter tolerance checked on every bench, neither of which was made here.
 
 Main phases held back to prime NW (not kept)
 --------------------------------------------
