@@ -4,10 +4,11 @@ Design review
 The plan was reviewed once before any circuit existed, by reviewers who worked only from the
 requirements and the plan. A second reading of the plan added case S1. Cases R9 to R15 come from
 a reading of the first cut's clean-clone CI run and its waveforms, R16 from the worst mismatch
-waveforms of a later one, and S2 to S6 from a second
+waveforms of a later one, R17 to R22 from a reading of the drawn core's clean-clone run (report,
+extracted netlists and waveforms), and S2 to S6 from a second
 review round on the plan for the corners, the drawn core, the model and the logic. The table keeps each
 finding with the failing case, its severity, the fix, and the test or run that covers it. Where a
-run is named, its results are in the datasheet tables of the README. "Not yet run" means what it
+run is named, its results are in the datasheet and the README. "Not yet run" means what it
 says.
 
 .. list-table::
@@ -29,8 +30,8 @@ says.
        10 mV overdrive. The budget is counted from the crossing step (3.21 V).
      - ``light`` bench at every corner in CI (regulated_max, 3.058 V at most in the CI run of
        4d648b1), and the ``light_trip`` mismatch samples (3.094 V at most). ``make phase-sweep``
-       on 4d648b1, with CLK delayed 0 to 90 ns at fast_cold and fast_hot: 3.074 V at most
-       (fast_cold, 60 ns), eight of its points rerun alone after a time-out.
+       on d746b79, with CLK delayed 0 to 90 ns at fast_cold and fast_hot: 3.058 V at most (fast_hot, 90 ns); on
+       4d648b1 it read 3.074 V at most.
    * - R2
      - Divider tap with 0.69 um units and a top capacitor equal to the tap's reaches 67% of a
        step in 20 ns, and kickback moves the tap by 4 to 10 mV.
@@ -52,8 +53,8 @@ says.
      - Loses most of vout_unregulated's margin
      - Driver output stage at most 100 ohm at the slow corners, dead time at most 3 ns, window
        formulas stated, switches budgeted at slow_hot, both slow corners in the droop table.
-     - ``unreg`` bench at every corner in CI (vout_unregulated). The VOUT loss split of the
-       datasheet is not yet made.
+     - ``unreg`` bench at every corner in CI (vout_unregulated). The datasheet's VOUT loss split
+       at every corner comes from the ``model`` bench of the clean-clone CI run of d746b79.
    * - R5
      - NMOS p-well at VIN: after each transfer the plate drops 0.6 to 0.96 V below the well on
        every pumped half-cycle. The plan's PMOS well selector needed more than abs(Vtp) to switch.
@@ -67,7 +68,12 @@ says.
        rail settles below the trip point.
      - Risk of a false start-up failure
      - Flags dropped. The controller is the skip controller alone.
-     - Logic bench with a low-supply run in which SKIP never asserts: not built yet.
+     - ``logic`` bench (RTL against the model, in Icarus and Verilator) in the clean-clone CI run
+       of d746b79: a run at VIN 1.62 V and 300 uA, where the model's rail settles at 2.697 V, below
+       the trip point, checks that CMP never rises, SKIP never asserts and CLKG switches at every
+       half-period. With the fitted figures of this design the unregulated rail at 1.62 V and
+       100 uA settles above the trip point at every corner (3.014 V at least, slow_hot), so the
+       run takes a heavier load to reach the case.
    * - R7
      - Benches read figures before the state the row names: unreg started 100 mV above the floor
        is still 14 mV high after 3 us, and light and idle need 8 to 40 us before the first
@@ -166,7 +172,11 @@ says.
        to those of 81df040 (19,093) although the benches are shorter: the unchanged
        ``nonoverlap`` and ``comparator`` decks took 1.2 and 1.5 times as long, and the 1 fF per
        node of R16 costs 14% in a light-load run. ``reg`` doubled (2,105 core-seconds against
-       934), which was not traced.
+       934), which was not traced. A clean-clone run of c78b516 on another machine of 8 cores took
+       24.7 minutes with the same benches, so the two machines differ by about 1.7 times. The
+       clean-clone runs of 82adb13 and d746b79, which add the ``model``, ``logic``,
+       ``equivalence``, ``flow`` and ``reenable`` benches and two faults, took 28.6 minutes (a run
+       that failed on ``unreg``, see the design failure notes) and 26.9 minutes (see R20).
    * - R15
      - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
      - Form differs from the specification
@@ -184,6 +194,66 @@ says.
      - The deck of that sample, run again, holds its state. In the CI run of c06e760 samples 2
        and 6 at fast_cold show SKIP edges only at restarts (4 and 5 in 11.5 us), and ``skipctl``
        meets its rows at every corner.
+   * - R17
+     - The records of ``make crossings`` and ``make phase-sweep`` came from commit 4d648b1, before
+       MSA, MSB and ``startup``, which change the first trip and the ``ccpump`` bench that the
+       crossings run.
+     - Records that describe another circuit
+     - Both were run again, one at a time and beside no sign-off run.
+     - ``make crossings`` on the block circuits of c78b516 (unchanged in d746b79): SIGNOFF PASS,
+       every block row met at all six crossings. ``make phase-sweep`` on d746b79: SIGNOFF PASS,
+       3.0492 to 3.0577 V over the 20 points, no time-out.
+   * - R18
+     - In ``startup`` the worst forward bias is PWA to VA and PWB to VB, 0.80 V at slow_cold and
+       fast_cold in the first two cycles after EN, above 0.5 V for up to 15 ns: an n+ plate in an
+       isolated p-well, collected by the deep n-well at VIN. VB and BY stand above NW by 0.56 to
+       0.62 V while VIN ramps and EN is low, above 0.5 V for up to 7 ns: p+ in the n-well, which
+       injects into the substrate.
+     - Row well_forward_startup missed; injection into the substrate at power-up
+     - No cure in this architecture. A fourth attempt, both main bottom plates held low while EN
+       is low, kept VB below NW during the ramp but lifted BX above the unpumped NW by 1.13 to
+       1.15 V at the first boost, and was not kept (pending list, design failure notes).
+     - ``startup`` bench at every corner, which prints each junction's worst forward bias and its
+       time above 0.5 V. The datasheet's power-up junction table comes from the clean-clone CI run
+       of d746b79 (0.80 V at most, PWB to VB at slow_cold, with PWA to VA and PWB to VB above 0.5 V for up to 15.5 ns).
+   * - R19
+     - In ``reg`` at 1.8 V and 100 uA the pump transfers on 25 to 35% of the half-periods, and the
+       ripple (30 to 41 mV, the stretch row) is one transfer's packet on 500 pF.
+     - Stretch row ripple_stretch missed; the duty was in no record
+     - The model reproduces the duty and the ripple against the transistors, and the datasheet
+       shows both against load from the model's records.
+     - At tt the model gives 0.294 transfers per half-period against the transistors' 0.292 at
+       1.8 V and 100 uA, and 0.462 CLKG edges per microsecond against 0.462 at 1.98 V and 10 uA.
+       Its ripple is 16 to 17% higher (43.1 against 36.7 mV, 57.6 against 49.6 mV), because it
+       moves each packet at the edge. ``doc/model_records`` holds the records and their runs.
+   * - R20
+     - The model, logic and flow benches add to a CI run that already missed its 30-minute aim.
+     - Risk to the time that CI can take
+     - The ``model`` bench runs its blocks for 2 us at two loads and the whole circuit once (168 to
+       226 core-seconds a corner); the flow runs on two cores; the model fault runs at slow_hot
+       alone.
+     - Clean-clone CI run of d746b79: 26.9 minutes on 8 cores, under 60 minutes.
+   * - R21
+     - EN low for 40 us at no load from a regulated rail, then high: VOUT falls from about 3.1 to
+       2.7 V while nothing holds NW at or above it, so MPB's junctions stand above 0.5 V of forward
+       bias for 10.5 us at fast_cold, and the first boosts after the EN edge put VA and BX above
+       NW by 0.40 to 1.14 V.
+     - Injection into the substrate at a mode change; new row unmet
+     - None kept. A selector that ties NW to VOUT while EN is low, with the start-up pass pairs
+       waiting for the hold-off, took the disabled part below 10 mV and the run to 0.76 to 0.81 V,
+       but changed the operating point from which ``unreg`` starts, and that bench then lost a
+       CLKG edge (numerically) and settled too slowly at three corners. Priming NW before the first
+       boost is left to the start-up sequence that well_forward_startup needs.
+     - ``reenable`` bench at every corner (row well_forward_reenable, on the pending list with its
+       attempts): 0.86 to 1.14 V (worst fast_cold) in the clean-clone CI run of d746b79.
+   * - R22
+     - ``light_trip`` starts VOUT at 2.97 V by ``.ic`` while the auxiliary pump, NW and the plates
+       start from an operating point that no running pump has, so the first transfer lifts VOUT
+       by about 0.12 V. In 14 of 16 samples of the CI run of c06e760 the peak was this packet.
+     - regulated_max_mismatch blind to the offset
+     - The floor, the peak and the wells are read from the first restart after 1 us, since one
+       sample released inside the first packet.
+     - regulated_max_mismatch at fast_hot in the clean-clone CI run of d746b79: 3.0236 to 3.1006 V.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin
@@ -192,13 +262,16 @@ says.
    * - S3
      - A model fault planted in the drawn core only breaks LVS.
      - Fault caught for the wrong reason
-     - The model fault goes in a block that stays schematic.
-     - Not built yet; it comes with the model.
+     - The model fault goes in a block that stays schematic: the drivers' output stage at a
+       quarter of its width (``tests/faults/driver_quarter.patch``).
+     - Its ``[[fault]]`` is caught by model_recharge_loop, which holds the recharge loop that the
+       model reads (driver NMOS and MNA) to the budgets' 400 ohm at slow_hot: 509.98 ohm in the clean-clone CI run of d746b79, against 275.5 ohm as designed
    * - S4
      - A model fitted at 100 uA agrees with the transistors by construction.
      - Row met without a prediction
-     - The model is fitted at other loads and compared at 100 uA.
-     - Not built yet; it comes with the model.
+     - The model is fitted at 20 and 60 uA and compared at 100 uA.
+     - ``model`` bench: model_agreement 0.51 mV in the clean-clone CI run of d746b79; the bench
+       prints both VOUTs and every fitted figure.
    * - S5
      - A layout fault aimed at a row through an unlabelled inner net proves nothing.
      - Fault proves nothing

@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import figures  # noqa: E402
 from measure.waves import read  # noqa: E402
 
 
@@ -45,6 +46,16 @@ def run_folder(run, bench, corner):
     return found[0]
 
 
+def transistor_duty(run, bench):
+    """CLKG edges per half-period of CLK over the whole regulation periods of a tt run."""
+    waves = read(run_folder(run, bench, "tt") / "waves.txt", needed=["clkg", "skip", "vin", "clk"])
+    periods = figures.regulation_periods(waves, 2e-6 if bench == "reg" else 0.0)
+    begin, end = periods[0][0], periods[-1][1]
+    # a restart's CLKG edge opens its period, so the edge that closes the window belongs to the next
+    moments = figures.clkg_edges(waves, begin, end)
+    return int(np.sum(moments < end - 1e-9)) / ((end - begin) / 50e-9)
+
+
 def load_plot(duty, values, name, out):
     figure, (vout_axis, efficiency_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for vin in sorted({row["vin_v"] for row in duty}):
@@ -61,12 +72,12 @@ def load_plot(duty, values, name, out):
     for axis in (vout_axis, efficiency_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"model records and {name}, extracted core", fontsize=8)
+    figure.suptitle(f"model: records in doc/model_records; transistors: {name}, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "load.png", dpi=110)
 
 
-def skip_plot(duty, values, name, out):
+def skip_plot(duty, values, run, name, out):
     figure, (duty_axis, ripple_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for vin in sorted({row["vin_v"] for row in duty}):
         rows = [row for row in duty if row["vin_v"] == vin]
@@ -74,13 +85,15 @@ def skip_plot(duty, values, name, out):
         duty_axis.plot(load, [100 * float(row["transfers_per_half_period"]) for row in rows], marker=".",
                        label=f"model, {float(vin):g} V")
         ripple_axis.plot(load, [float(row["ripple_mv"]) for row in rows], marker=".", label=f"model, {float(vin):g} V")
+    for bench, load, vin, marker in [("reg", 100, 1.8, "k^"), ("light", 10, 1.98, "kv")]:
+        duty_axis.plot([load], [100 * transistor_duty(run, bench)], marker, label=f"transistors, {vin:g} V")
     ripple_axis.plot([100], [values[("ripple_stretch", "tt")]], "k^", label="transistors, 1.8 V")
     duty_axis.set(xlabel="load (uA)", ylabel="half-periods that transfer (%)", title="skip duty, tt")
     ripple_axis.set(xlabel="load (uA)", ylabel="peak-to-peak (mV)", title="ripple, tt")
     for axis in (duty_axis, ripple_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"model records and {name}, extracted core", fontsize=8)
+    figure.suptitle(f"model: records in doc/model_records; transistors: {name}, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "skip.png", dpi=110)
 
@@ -102,7 +115,7 @@ def startup_plot(folder, run, name, out):
     for axis in (short_axis, long_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"model records and {name}, extracted core", fontsize=8)
+    figure.suptitle(f"model: records in doc/model_records; transistors: {name}, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "startup.png", dpi=110)
 
@@ -114,7 +127,7 @@ def main(argv):
     out = Path(argv[3]) if len(argv) > 3 else Path("doc")
     duty, values = records(folder / "duty.csv"), transistor_values(run)
     load_plot(duty, values, name, out)
-    skip_plot(duty, values, name, out)
+    skip_plot(duty, values, run, name, out)
     startup_plot(folder, run, name, out)
 
 

@@ -141,7 +141,7 @@ def loss_section(run):
         for corner in CORNERS:
             if name not in found.get(corner, {}):
                 raise SystemExit(f"the model bench at {corner} printed no {name}")
-            cells.append(f"{found[corner][name]:.1f}")
+            cells.append(f"{found[corner][name]:.2f}")
         body.append([label, *cells])
     return ["VOUT loss split", "---------------", ""] + table(["Loss (mV)", *CORNERS], body)
 

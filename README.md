@@ -21,6 +21,11 @@ PMOS with its gate at VIN conducts (VOUT above VIN + |Vtp|) or at the comparator
 regulation they are off and no start-up circuit draws current. While EN is low it also holds NW at
 VIN.
 
+The skip controller is written in SystemVerilog (`rtl/skipctl.sv`), proved equal in CI to the
+standard cells that the circuit benches simulate, and taken through the OpenROAD flow. A
+real-number SystemVerilog model (`model/withy_pump.sv`) takes its parameters from block runs at
+each corner and covers long start-ups and the skip duty. The datasheet is `doc/datasheet.rst`.
+
 ```
         CLK ──►┌─────────┐ CLKG ┌────────────┐ A1 A2 B1 B2 ┌────────┐ PA1 PB1 ──► bottom plates of CA, CB
          EN ──►│ skipctl │─────►│ nonoverlap │────────────►│ driver │ PA2 PB2 ──► bottom plates of CC1, CC2
@@ -38,59 +43,70 @@ VIN.
 
 ## Results
 
-The extracted figures come from one run of `bash .ci/run` in a clean clone of commit c06e760
-(42 minutes on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and
-`auxpump` are extracted from the drawn core (capacitance only) and every other block is
-schematic. The schematic figures come from the clean-clone CI run of commit 931eb55, with
-estimated wire loads in place of the drawn core, the first phase generator and the first driver,
-and with the reverse-charge figure still counting every backward sample at the switches'
-terminals. Each figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and
-125 C with low passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names
-fewer. Where a row sets the supply, it applies at every corner. No figure comes from the model,
-which is not built yet. The commits after c06e760 change documentation, one comment in the bench fixture, one measurement test and the wording of one reason on the
-pending list.
+The figures come from one run of `bash .ci/run` in a clean clone of commit d746b79 (26.9 minutes
+on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and `auxpump` are
+extracted from the drawn core (capacitance only) and every other block is schematic. The
+schematic column comes from the clean-clone CI run of commit 931eb55, with estimated wire loads
+in place of the drawn core, the first phase generator and the first driver, and with the
+reverse-charge figure still counting every backward sample at the switches' terminals. Each
+figure is the worst over the five locked corners (tt; ss at 1.62 V, -40 and 125 C with low
+passives; ff at 1.98 V, -40 and 125 C with high passives) unless its row names fewer. Where a row
+sets the supply, it applies at every corner. The model's row compares the model, with its
+parameters fitted from block runs at the same corner, with the extracted transistors; the logic
+rows come from the RTL in Icarus and Verilator and the flow rows from the routed logic. The
+datasheet, `doc/datasheet.rst`, gives every row at every corner, the VOUT loss split, the power-up
+junctions, the area and the curves.
 
-| Row | Limit | Schematic, 931eb55 | Extracted, c06e760 | Where (extracted) | Status |
+| Row | Limit | Schematic, 931eb55 | Extracted, d746b79 | Where | Status |
 |---|---|---|---|---|---|
-| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01037 V | slow_hot | met |
-| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.4796 % | fast_hot | met |
-| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0625398 % | fast_hot | met |
-| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.35912 ns | slow_cold | met |
-| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.01241 V | slow_cold | met |
-| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 2.66919 us | slow_cold | met |
-| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99754 V | slow_cold | met |
-| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05765 V | fast_hot | met |
-| Input current at no load, tt | at most 30 | 11.7003 uA | 13.4331 uA | tt | met |
-| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00486 V | tt | met |
-| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00212 V | slow_cold | met |
-| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 73.9882 % | tt | stretch, met |
-| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 40.889 mV | fast_hot | stretch, missed |
-| Model against transistors | at most 50 | not built | not built | | open |
+| Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01037 V | slow_hot, extracted | met |
+| Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.4796 % | fast_hot, extracted | met |
+| Reverse charge, worst cycle, 1.8 V, 100 uA | at most 1 | 1.12765 % (terminals) | 0.0625398 % | fast_hot, extracted | met |
+| Least dead time, slow_cold, 24 mismatch samples | at least 0.01 | 1.07283 ns | 1.35912 ns | slow_cold, extracted | met |
+| Unregulated VOUT, slow_cold, 24 mismatch samples | at least 2.8 | 3.00765 V | 3.01241 V | slow_cold, extracted | met |
+| Start-up to 90%, 1.62 V, 100 uA | at most 15 | 12.1699 us | 2.66919 us | slow_cold, extracted | met |
+| Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99754 V | slow_cold, extracted | met |
+| Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05765 V | fast_hot, extracted | met |
+| Input current at no load, tt | at most 30 | 11.7003 uA | 13.4331 uA | tt, extracted | met |
+| Model against transistors, tt, 1.62 V, 100 uA | at most 50 | not built | 0.513882 mV | tt, model against extracted | met |
+| Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00486 V | tt, extracted | met |
+| Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00212 V | slow_cold, extracted | met |
+| Failed checks of the logic bench (RTL against the model) | at most 0 | not built | 0 | RTL | met |
+| Unknown outputs after reset (RTL, Icarus) | at most 0 | not built | 0 | RTL | met |
+| Setup slack, routed logic, slow and fast corners, 5% derate | at least 0 | not built | 26.941 ns | routed | met |
+| Hold slack, routed logic, slow and fast corners, 5% derate | at least 0 | not built | 0.3679 ns | routed | met |
+| Routing violations and unrouted nets | at most 0 | not built | 0 | routed | met |
+| Efficiency at tt (stretch) | at least 65 | 75.3712 % | 73.9882 % | tt, extracted | stretch, met |
+| Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 40.889 mV | fast_hot, extracted | stretch, missed |
 
-The verdict of the c06e760 run is SIGNOFF OPEN: every failure stands on the pending list. Besides
-the rows above, the project's own rows hold each block to its budget (comparator delay below
-30 ns at 10 mV overdrive, non-overlap dead time 0.3 to 3 ns, divider tap within 2% of a step in
-20 ns, skip controller function) and hold every well junction of the core below 300 mV of forward
-bias. Of the well rows, only the one at power-up is not met (0.53 to 0.80 V, worst at slow_cold).
-NW is held at VIN while EN is low, but VB rises above NW during the supply ramp, VA above NW at
-the first boost, and the main p-wells lag the first plate falls. Three recorded attempts on the
-pending list did not meet it, and the row needs a start-up sequence that primes the auxiliary
-pump, the bulk doubler and the wells before the first boost. After each restart at light load the
-worst junction stays at 274 mV (fast_cold), and at no load at 165 mV (tt).
+The verdict of the d746b79 run is SIGNOFF OPEN: every failure stands on the pending list, and
+`signoff/core.toml` ends SIGNOFF PASS. Besides the rows above, the project's own rows hold each
+block to its budget (comparator delay below 30 ns at 10 mV overdrive, non-overlap dead time 0.3
+to 3 ns, divider tap within 2% of a step in 20 ns, skip controller function), hold the model's
+floor and the switch loops that it reads to their budgets, prove the skip controller's cells
+equal to its RTL, and hold every well junction of the core below 300 mV of forward bias. Two well
+rows are not met, and both stand on the pending list with their attempts. At power-up the worst
+junction reaches 0.80 V at slow_cold: VB rises above NW during the supply ramp, VA above NW at the
+first boost, and the main p-wells lag the first plate falls. After a long disable from a charged
+rail (`reenable`) it reaches 0.86 to 1.14 V (worst fast_cold), because nothing holds NW at or above VOUT while EN is low
+and the first boost finds NW below the plates. Both need a start-up sequence that primes the
+auxiliary pump, the bulk doubler and the wells before the first boost. After each restart at
+light load the worst junction stays at 274 mV (fast_cold), and at no load at 165 mV (tt).
+
 The regulated floor and peak are also run with 8 fixed-seed mismatch samples on `light_trip`, a
-light-load run started just below the trip level: the lowest floor is 2.96193 V at fast_cold and
-the highest peak 3.10064 V at fast_hot. The planted divider fault is caught by the divider row at
-every corner.
+light-load run started just below the trip level and read from the first restart after 1 us:
+the floor spans 2.9622 to 3.0445 V at fast_cold and the peak 3.0236 to 3.1006 V at fast_hot, rising with each
+sample's offset. Four planted faults are caught: the divider's compensation capacitor sized to
+the tap (divider row), the drivers' output stage at a quarter width (the model's recharge-loop
+row), CMP sampled on the rising clock edge alone (logic bench), and the deep n-well left out under
+MNB (LVS, in `signoff/core.toml`).
 
-CI took 42 minutes on 8 cores, over the 30-minute aim. The whole-circuit benches are shorter than
-in the run of cf9383c (45 minutes): `unreg` 3.5 us on a ten-cycle window, `light` 12 us,
-`light_trip` 11.5 us, `startup` 8 us and `idle` 27 us. The simulated core-seconds fell only from
-19,093 in the run of 81df040 to 18,876, for two reasons read from the two runs: the unchanged
-`nonoverlap` and `comparator` decks took 1.2 and 1.5 times as long, so the machine ran slower, and
-the 1 fF from every node to ground that keeps the kit's flip-flops from losing their state costs
-14% in a light-load run (the first 3 us of the deck of `light_trip` sample 1 at fast_hot from the
-clean-clone CI run of a9148af, 114 s against 100 s side by side).
-`reg` took 2,105 core-seconds against 934, which was not traced.
+CI took 26.9 minutes on 8 cores. The aim is 30 minutes and the limit that the project keeps is 60.
+The c06e760 run of the README before this one took 42 minutes on a machine that ran the unchanged
+block decks 1.2 to 1.5 times slower, and a clean-clone run of c78b516 on another machine took 24.7
+minutes. The commit after d746b79 changes only documentation and the datasheet's generators: the
+datasheet with its tables and curves from this run, the results above, the design review and the
+records of the two sweeps outside CI.
 
 ## Drawn core
 
@@ -139,15 +155,20 @@ make test
 The project needs `signoff`, the sign-off command installed on the machine. Its verdict is the last
 line of `signoff run signoff/withy_pump.toml`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure stands on the pending list, `signoff/pending`, which CI prints. ngspice,
-Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and the Python of `$PYTHON_EXE` with
-the klayout module come with the machine. pytest is installed from PyPI by `make test`.
+Magic, Icarus Verilog, Verilator, Yosys with read_slang, sby, OpenROAD with the OpenROAD flow under
+`$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and the Python of
+`$PYTHON_EXE` with the klayout module come with the machine. pytest is installed from PyPI by
+`make test`, and matplotlib by `make datasheet`.
 
 While designing, one bench runs at one corner with `make sim BENCH=reg CORNER=tt`. `make layout`
 draws the core into `build/gds/` with Magic, which the machine also provides, and every sign-off
-run simulates its extracted netlist. Two runs stay outside CI: `make crossings` runs each block's
-bench at the crossings of the specification's ranges, and `make phase-sweep` runs the light bench
-with CLK delayed in 10 ns steps. Their records in `doc/` come from commit 4d648b1 and were not run
-again after the start-up path was added.
+run simulates its extracted netlist. `make logic`, `make equivalence` and `make flow` run the skip
+controller's bench and reset test, its proof and its flow alone. Four runs stay outside CI:
+`make crossings` runs each block's bench at the crossings of the specification's ranges,
+`make phase-sweep` runs the light bench with CLK delayed in 10 ns steps, `make model-records`
+writes the model's long records into `doc/model_records/`, and `make datasheet` writes the
+datasheet's tables and curves from a sign-off run's output. Each record names the run that made
+it.
 
 ## Files
 
@@ -157,7 +178,10 @@ again after the start-up path was added.
 | `layout/` | the Magic Tcl script of the drawn core, the check that no met1 or met2 lies under the capacitors, and the script of the core's picture |
 | `benches/` | ngspice decks, one for each group of rows and one for each block |
 | `measure/` | the figures computed from the benches' waveforms, and the switch probes of `reg` |
-| `tests/` | tests of `measure/` on synthetic waveforms (`cases/`), and planted faults (`faults/`) |
+| `rtl/` | the skip controller in SystemVerilog, its bench and reset test, and its proof against the cells |
+| `flow/` | the OpenROAD flow script of the skip controller |
+| `model/` | the real-number model, its parameter fit from block runs, and its long records |
+| `tests/` | tests of `measure/` and `model/` on synthetic waveforms (`cases/`), and planted faults (`faults/`) |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `sweeps/` | the configurations of the runs outside CI: the crossings and the clock-phase sweep |
-| `doc/` | the design review table, the notes on design failures, the crossing and phase-sweep records, and the core's picture |
+| `doc/` | the datasheet and its generators, the model's records, the design review table, the notes on design failures, the crossing and phase-sweep records, and the pictures |
