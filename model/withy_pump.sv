@@ -119,8 +119,8 @@ module pump_stage #(
     output real  iin
 );
 
-    real fclk, cseries, a, b, rout;
-    real charge_in;
+    real fclk, cseries, a, b, rout, tau_transfer, arrival;
+    real charge_in, in_flight;
     realtime last_transfer;
 
     // output resistance of the two loops in series with the capacitor
@@ -130,6 +130,9 @@ module pump_stage #(
         a = $exp(-t_recharge / (r_recharge * cfly));
         b = $exp(-t_transfer / (r_transfer * cseries));
         rout = (1.0 - a * b) / (2.0 * fclk * cfly * (1.0 - a) * (1.0 - b)) + r_residual;
+        tau_transfer = r_transfer * cseries;
+        arrival = 1.0 - $exp(-timestep / tau_transfer);
+        in_flight = 0.0;
         vout = vstart;
         iin = 0.0;
         charge_in = 0.0;
@@ -140,11 +143,13 @@ module pump_stage #(
         open_circuit = supply * (1.0 + cfly / (cfly + ctop)) - vdrop;
     endfunction
 
-    // The packet is taken against the level before the edge, so half the load's elastance is
-    // added to the transfer. The mean VOUT then falls by exactly rout times the load current.
+    // The packet is taken against the level before the edge and reaches the rail with the
+    // transfer loop's time constant, so the load's elastance is added less the share that the
+    // late arrival takes from the mean. The mean VOUT then falls by exactly rout times the load
+    // current.
     function automatic real packet(input real level, input real supply);
         real q;
-        q = (open_circuit(supply) - level) / (2.0 * fclk * rout + 0.5 / cload);
+        q = (open_circuit(supply) - level) / (2.0 * fclk * rout + (0.5 - tau_transfer / half_period) / cload);
         packet = q > 0.0 ? q : 0.0;
     endfunction
 
@@ -154,18 +159,20 @@ module pump_stage #(
         if (en && !$isunknown(clkg)) begin
             q = packet(vout, vin);
             charge_in = 2.0 * q + ctop * (vout - vin) + cbottom * vin + q_drive;
-            vout = vout + (1.0 - reversion) * q / cload;
+            in_flight = in_flight + (1.0 - reversion) * q;
             last_transfer = $realtime;
             iin = charge_in / half_period;
         end
     end
 
-    // droop with the sink and the divider, and the supply charge spread over its half-period
+    // arrival of the packets in flight, droop with the sink and the divider, and the supply
+    // charge spread over its half-period
     always begin
         real sink;
         #(timestep * 1.0e9);
         sink = iload * (1.0 - $exp(-(vout > 0.0 ? vout : 0.0) / 50.0e-3)) + vout / rdiv;
-        vout = vout - sink * timestep / cload;
+        vout = vout + (arrival * in_flight - sink * timestep) / cload;
+        in_flight = in_flight * (1.0 - arrival);
         if ($realtime - last_transfer >= half_period * 1.0e9)
             iin = 0.0;
     end

@@ -18,10 +18,13 @@ Every CLKG edge, rising or falling, is one transfer. The open-circuit level is
 with the load capacitance. With a and b at zero the formula is the capacitors' own slow-switching
 limit 1 / (2 f cfly), and the switches add their fast-switching term as a and b grow.
 
-A transfer moves the packet ``q = (Voc - V) / (2 f R_out + 1 / (2 cload))`` from the plate, and
-VOUT rises by ``(1 - reversion) q / cload``. The packet is taken against the level before the
-edge, so half the load's elastance is added, and the mean VOUT then falls by exactly R_out times the
-load current. The form holds for cload much larger than cfly. Each transfer draws
+A transfer moves the packet ``q = (Voc - V) / (2 f R_out + (1/2 - tau / T) / cload)`` from the
+plate, where T is the half-period and ``tau = r_transfer Cs`` the transfer loop's time constant.
+The rail receives ``(1 - reversion) q`` with that time constant, so VOUT rises by
+``(1 - reversion) q (1 - exp(-t / tau)) / cload`` after the edge. The packet is taken against the
+level before the edge, and the elastance term is half the load's less the share of the mean that
+the late arrival takes, ``tau / T``, so the mean VOUT falls by exactly R_out times the load
+current. The form holds for cload much larger than cfly and for tau much shorter than T. Each transfer draws
 ``2 q + ctop (V - VIN) + cbottom VIN + q_drive`` from VIN, spread over its half-period. Between
 edges VOUT droops with the sink (which falls to zero at 0 V, as in the benches) and the divider's
 VOUT / rdiv, in steps of ``timestep`` (1 ns).
