@@ -109,7 +109,7 @@ Electrical characteristics
 --------------------------
 
 The tables below are written by ``doc/tables.py`` (``make datasheet``) from the output of the
-clean-clone CI run of d746b79. Every row of the specification and every row of the project's own
+clean-clone CI run of d49dfc2. Every row of the specification and every row of the project's own
 is given at each corner where it is judged: tt; ss at 1.62 V, -40 C and 125 C with low passives
 (slow_cold, slow_hot); ff at 1.98 V, -40 C and 125 C with high passives (fast_cold, fast_hot).
 Where a row sets the supply or the load, it holds at every corner. The circuit rows come from the
@@ -134,8 +134,8 @@ intercept of the two block runs lies below the top-plate share. The comparator's
 offset moves the regulated level by less than 0.4 mV. Its mismatch offset is not in the split,
 and is covered by the mismatch rows of the regulated level (``light_trip``, eight samples).
 
-The model's steady VOUT agrees with the extracted transistors within 0.7 mV at every corner
-(model_agreement, judged at tt: 0.51 mV). The equations and the parameters are given in
+The model's steady VOUT agrees with the extracted transistors within 0.65 mV at every corner
+(model_agreement, judged at tt: 0.42 mV). The equations and the parameters are given in
 ``doc/model_records/README.rst``.
 
 Power-up junctions
@@ -162,8 +162,11 @@ is set by the packet and not by the load: 36.7 mV at 1.8 V and 100 uA at tt (rip
 and 49.6 mV at 1.98 V and 10 uA at tt (the transistor checks of the model's records), both on the
 extracted core. The share of half-periods that transfer rises with the
 load, from about 1% at no load to 29% at 100 uA (1.8 V, model). The model's duty agrees with the
-transistors within 1% at 10 and 100 uA, and its ripple is 16 to 17% higher, because it moves each
-packet at the clock edge.
+transistors within 1% at 10 and 100 uA. Its ripple is 5% higher at 1.8 V and 100 uA, and 15%
+higher at 1.98 V and 10 uA, where the transistors end each transfer in subthreshold: MPA's drive
+at the end of a transfer, VOUT - VIN, is below its threshold with its body at NW, so about 12% of
+the packet reaches the rail only during the skip that follows. The model delivers the whole
+packet with the transfer loop's time constant.
 
 .. image:: skip.png
 
@@ -174,7 +177,7 @@ Start-up
 
 From every node at 0 V, VOUT reaches 90% of its final value within 2.67 us of EN at 1.62 V and
 100 uA (startup_time, extracted core). The model, which leaves out the supply ramp and the
-start-up switches' share, gives 1.86 us into 500 pF against 2.32 us for the transistors at tt,
+start-up switches' share, gives 1.82 us into 500 pF against 2.32 us for the transistors at tt,
 34.7 us into 10 nF and 345.7 us into 100 nF.
 
 .. image:: startup.png
@@ -197,7 +200,7 @@ Area
    * - ``skipctl``
      - 3,600 um2
      - the die of the OpenROAD flow run (cells 424 um2), bench ``flow`` of the clean-clone CI run
-       of d746b79
+       of d49dfc2
    * - ``divider``
      - 2,740 um2
      - estimate: five 200 um res_high_po bodies at a 1.75 um pitch, two MIM plates with 2 um margins

@@ -5,7 +5,7 @@ The plan was reviewed once before any circuit existed, by reviewers who worked o
 requirements and the plan. A second reading of the plan added case S1. Cases R9 to R15 come from
 a reading of the first cut's clean-clone CI run and its waveforms, R16 from the worst mismatch
 waveforms of a later one, R17 to R22 from a reading of the drawn core's clean-clone run (report,
-extracted netlists and waveforms), and S2 to S6 from a second
+extracted netlists and waveforms), R23 from the waveforms of a later one, and S2 to S6 from a second
 review round on the plan for the corners, the drawn core, the model and the logic. The table keeps each
 finding with the failing case, its severity, the fix, and the test or run that covers it. Where a
 run is named, its results are in the datasheet and the README. "Not yet run" means what it
@@ -54,7 +54,7 @@ says.
      - Driver output stage at most 100 ohm at the slow corners, dead time at most 3 ns, window
        formulas stated, switches budgeted at slow_hot, both slow corners in the droop table.
      - ``unreg`` bench at every corner in CI (vout_unregulated). The datasheet's VOUT loss split
-       at every corner comes from the ``model`` bench of the clean-clone CI run of d746b79.
+       at every corner comes from the ``model`` bench of the clean-clone CI run of d49dfc2.
    * - R5
      - NMOS p-well at VIN: after each transfer the plate drops 0.6 to 0.96 V below the well on
        every pumped half-cycle. The plan's PMOS well selector needed more than abs(Vtp) to switch.
@@ -69,7 +69,7 @@ says.
      - Risk of a false start-up failure
      - Flags dropped. The controller is the skip controller alone.
      - ``logic`` bench (RTL against the model, in Icarus and Verilator) in the clean-clone CI run
-       of d746b79: a run at VIN 1.62 V and 300 uA, where the model's rail settles at 2.697 V, below
+       of d49dfc2: a run at VIN 1.62 V and 300 uA, where the model's rail ends at 2.732 V, below
        the trip point, checks that CMP never rises, SKIP never asserts and CLKG switches at every
        half-period. With the fitted figures of this design the unregulated rail at 1.62 V and
        100 uA settles above the trip point at every corner (3.014 V at least, slow_hot), so the
@@ -176,7 +176,8 @@ says.
        24.7 minutes with the same benches, so the two machines differ by about 1.7 times. The
        clean-clone runs of 82adb13 and d746b79, which add the ``model``, ``logic``,
        ``equivalence``, ``flow`` and ``reenable`` benches and two faults, took 28.6 minutes (a run
-       that failed on ``unreg``, see the design failure notes) and 26.9 minutes (see R20).
+       that failed on ``unreg``, see the design failure notes) and 26.9 minutes, and the run of
+       d49dfc2, which changes only the model, took 35.0 minutes (see R20).
    * - R15
      - The phase generator was a NOR and AOI form with four pasted copies of one delay stage.
      - Form differs from the specification
@@ -222,17 +223,20 @@ says.
      - Stretch row ripple_stretch missed; the duty was in no record
      - The model reproduces the duty and the ripple against the transistors, and the datasheet
        shows both against load from the model's records.
-     - At tt the model gives 0.294 transfers per half-period against the transistors' 0.292 at
-       1.8 V and 100 uA, and 0.462 CLKG edges per microsecond against 0.462 at 1.98 V and 10 uA.
-       Its ripple is 16 to 17% higher (43.1 against 36.7 mV, 57.6 against 49.6 mV), because it
-       moves each packet at the edge. ``doc/model_records`` holds the records and their runs.
+     - Clean-clone CI run of d49dfc2, at tt: the model gives 0.291 transfers per half-period
+       against the transistors' 0.292 at 1.8 V and 100 uA, and 0.458 CLKG edges per microsecond
+       against 0.462 at 1.98 V and 10 uA. Its ripple is 38.7 against 36.7 mV at 1.8 V and 100 uA,
+       since each packet now reaches the rail with the transfer loop's time constant (43.1 mV
+       when it moved at the edge), and 57.0 against 49.6 mV at 1.98 V and 10 uA (see R23).
+       ``doc/model_records`` holds the records and their runs.
    * - R20
      - The model, logic and flow benches add to a CI run that already missed its 30-minute aim.
      - Risk to the time that CI can take
      - The ``model`` bench runs its blocks for 2 us at two loads and the whole circuit once (168 to
        226 core-seconds a corner); the flow runs on two cores; the model fault runs at slow_hot
        alone.
-     - Clean-clone CI run of d746b79: 26.9 minutes on 8 cores, under 60 minutes.
+     - Clean-clone CI runs of d746b79 and d49dfc2: 26.9 and 35.0 minutes on 8 cores, under 60
+       minutes.
    * - R21
      - EN low for 40 us at no load from a regulated rail, then high: VOUT falls from about 3.1 to
        2.7 V while nothing holds NW at or above it, so MPB's junctions stand above 0.5 V of forward
@@ -254,6 +258,19 @@ says.
      - The floor, the peak and the wells are read from the first restart after 1 us, since one
        sample released inside the first packet.
      - regulated_max_mismatch at fast_hot in the clean-clone CI run of d746b79: 3.0236 to 3.1006 V.
+   * - R23
+     - At VIN 1.98 V and 10 uA the end of each transfer runs in subthreshold. MPA's gate falls only
+       to VIN, so its drive at the end of a transfer is VOUT - VIN (about 1.0 V), below its
+       threshold with its body at NW. 45 ns after each restart edge the plate still stands 74 to
+       81 mV above VOUT at tt, 100 to 220 mV at slow_cold and 7 to 24 mV at the hot corners, at
+       1.14 to 1.27 V above VIN at tt and at the cold corners. The rest of the packet reaches the
+       rail during the skip, through the frozen transfer switch.
+     - None on the rows; the model's ripple at 1.98 V is about 15% higher than the transistors'
+     - None needed: every 1.98 V row is met, and by a hand estimate the charge above VIN +
+       abs(Vtp) alone (about 0.65 V on 29 pF each half-period at slow_cold) carries near 400 uA. The model delivers each whole packet with the transfer
+       loop's time constant, and the difference is stated with its records.
+     - ``light`` waveforms of the clean-clone CI run of d746b79 at every corner; the model's
+       ripple check at 1.98 V and 10 uA in ``doc/model_records``.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin
@@ -265,12 +282,12 @@ says.
      - The model fault goes in a block that stays schematic: the drivers' output stage at a
        quarter of its width (``tests/faults/driver_quarter.patch``).
      - Its ``[[fault]]`` is caught by model_recharge_loop, which holds the recharge loop that the
-       model reads (driver NMOS and MNA) to the budgets' 400 ohm at slow_hot: 509.98 ohm in the clean-clone CI run of d746b79, against 275.5 ohm as designed
+       model reads (driver NMOS and MNA) to the budgets' 400 ohm at slow_hot: 509.98 ohm in the clean-clone CI runs of d746b79 and d49dfc2, against 275.5 ohm as designed
    * - S4
      - A model fitted at 100 uA agrees with the transistors by construction.
      - Row met without a prediction
      - The model is fitted at 20 and 60 uA and compared at 100 uA.
-     - ``model`` bench: model_agreement 0.51 mV in the clean-clone CI run of d746b79; the bench
+     - ``model`` bench: model_agreement 0.42 mV in the clean-clone CI run of d49dfc2; the bench
        prints both VOUTs and every fitted figure.
    * - S5
      - A layout fault aimed at a row through an unlabelled inner net proves nothing.

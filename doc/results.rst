@@ -1,4 +1,4 @@
-.. written by doc/tables.py from the sign-off output of the clean-clone CI run of d746b79; do not edit
+.. written by doc/tables.py from the sign-off output of the clean-clone CI run of d49dfc2; do not edit
 
 Rows at every corner
 --------------------
@@ -78,7 +78,7 @@ Rows at every corner
      - 
    * - model_agreement
      - at most 50 mV
-     - 0.5139
+     - 0.4169
      - 
      - 
      - 

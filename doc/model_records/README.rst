@@ -106,9 +106,9 @@ every parameter and the split below. The fit never sees the 100 uA point, so the
 prediction. Any failed simulation, fit or model run exits non-zero. One run takes 168 to 226
 core-seconds.
 
-The runs below were made with ``signoff sim signoff/withy_pump.toml model --corner CORNER`` on
-the working tree of commit c78b516 with this model, ``ccpump`` and ``auxpump`` extracted from the
-drawn core and every other block schematic, at VIN 1.62 V and 100 uA.
+The runs below are the ``model`` bench of the clean-clone CI run of d49dfc2, with ``ccpump`` and
+``auxpump`` extracted from the drawn core and every other block schematic, at VIN 1.62 V and
+100 uA.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ drawn core and every other block schematic, at VIN 1.62 V and 100 uA.
      - fast_cold
      - fast_hot
    * - VOUT, model (V)
-     - 3.04062
-     - 3.01694
-     - 3.01439
-     - 3.06191
-     - 3.05890
+     - 3.04052
+     - 3.01684
+     - 3.01430
+     - 3.06181
+     - 3.05881
    * - VOUT, extracted (V)
      - 3.04010
      - 3.01627
@@ -132,11 +132,11 @@ drawn core and every other block schematic, at VIN 1.62 V and 100 uA.
      - 3.06118
      - 3.05923
    * - Difference (mV)
-     - 0.51
-     - 0.67
-     - 0.06
-     - 0.74
-     - 0.33
+     - 0.42
+     - 0.57
+     - 0.04
+     - 0.64
+     - 0.42
    * - Output resistance (ohm)
      - 1579
      - 1767
@@ -224,15 +224,16 @@ their budgets at slow_hot, where the budgets are set. The planted fault
 ``tests/faults/driver_quarter.patch`` gives the drivers' output stage a quarter of its width. It was
 applied by hand to a copy of the tree and the model bench run there at slow_hot: the recharge loop
 read 510.0 ohm and the transfer loop 772.0 ohm, so both rows failed, while VOUT of the model and of
-the transistors still agreed within 0.01 mV.
+the transistors still agreed within 0.01 mV. The fault's ``[[fault]]`` entry in the CI run of
+d49dfc2 read the same two figures.
 
 Records
 -------
 
 ``make model-records`` runs the model bench at tt into ``build/model_records`` and then
 ``python3 -m model.records build/model_records doc/model_records``, which writes the CSV files in
-this folder with the parameters of that run (``parameters.csv``). The files here were written
-from the tt run of the table above. Each start-up begins with VOUT at 0 V and EN rising at 0.3 us,
+this folder with the parameters of that run (``parameters.csv``). The files here were written by
+``python3 -m model.records`` from the tt run of the table above, in the clone of that CI run. Each start-up begins with VOUT at 0 V and EN rising at 0.3 us,
 regulated at VIN 1.62 V and 100 uA, and its final value is the mean over the last quarter of the
 run. The duty records start near the trip level and are read over whole regulation periods
 (SKIP falling to SKIP falling) from 20 us to 120 us.
@@ -253,8 +254,7 @@ run. The duty records start near the trip level and are read over whole regulati
      - the model's parameters for these records
 
 Each record was checked against the transistors at one point that they can reach, at tt with the
-extracted core. The transistor figures come from ``signoff sim`` runs of the benches named below on
-the same tree.
+extracted core. The transistor figures come from the benches named below in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -264,26 +264,33 @@ the same tree.
      - Transistors
      - Bench
    * - t90 into 500 pF, 1.62 V, 100 uA
-     - 1.86 us
+     - 1.82 us
      - 2.32 us
      - ``startup``
    * - CLKG edges per microsecond, 1.98 V, 10 uA
-     - 0.462
+     - 0.458
      - 0.462 (4 CLKG edges from 3.41 to 9.91 us)
      - ``light``
    * - Ripple, 1.98 V, 10 uA
-     - 57.6 mV
+     - 57.0 mV
      - 49.6 mV
      - ``light``
    * - Transfers per half-period, 1.8 V, 100 uA
-     - 0.294
+     - 0.291
      - 0.292 (28 CLKG edges in 4.8 us)
      - ``reg``
    * - Ripple, 1.8 V, 100 uA
-     - 43.1 mV
+     - 38.7 mV
      - 36.7 mV
      - ``reg``
 
-The duty agrees within 1% at both points. The model's ripple is 16 to 17% higher, and its start-up
-into 500 pF is 20% faster, because it leaves out the supply ramp, the auxiliary pump's first
-cycles and the start-up switches' share of the first transfers.
+The duty agrees within 1% at both points. At 1.8 V and 100 uA the model's ripple is 5% higher
+than the transistors'. At 1.98 V and 10 uA it is 15% higher, because the transistors' transfer
+ends in subthreshold there: MPA's drive at the end of a transfer, VOUT - VIN, is below its
+threshold with its body at NW, so the plate still stands 74 to 81 mV above VOUT 45 ns after the
+edge, and about 12% of the packet (read from the slope of VOUT) reaches the rail through the frozen switch during the skip
+that follows. The model delivers each whole packet with the transfer loop's time constant. Before
+the packets were spread over that time constant (commit d746b79 and earlier) the model moved each
+packet at the edge, and its ripple was 17% higher at both points (43.1 and 57.6 mV). Its start-up
+into 500 pF is 21% faster than the transistors', because it leaves out the supply ramp, the
+auxiliary pump's first cycles and the start-up switches' share of the first transfers.

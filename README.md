@@ -43,7 +43,7 @@ each corner and covers long start-ups and the skip duty. The datasheet is `doc/d
 
 ## Results
 
-The figures come from one run of `bash .ci/run` in a clean clone of commit d746b79 (26.9 minutes
+The figures come from one run of `bash .ci/run` in a clean clone of commit d49dfc2 (35.0 minutes
 on 8 cores), through `signoff run signoff/withy_pump.toml`, in which `ccpump` and `auxpump` are
 extracted from the drawn core (capacitance only) and every other block is schematic. The
 schematic column comes from the clean-clone CI run of commit 931eb55, with estimated wire loads
@@ -57,7 +57,7 @@ rows come from the RTL in Icarus and Verilator and the flow rows from the routed
 datasheet, `doc/datasheet.rst`, gives every row at every corner, the VOUT loss split, the power-up
 junctions, the area and the curves.
 
-| Row | Limit | Schematic, 931eb55 | Extracted, d746b79 | Where | Status |
+| Row | Limit | Schematic, 931eb55 | Extracted, d49dfc2 | Where | Status |
 |---|---|---|---|---|---|
 | Unregulated VOUT, 1.62 V, 100 uA | at least 2.8 | 3.00519 V | 3.01037 V | slow_hot, extracted | met |
 | Efficiency, 1.8 V, 100 uA, regulated | at least 50 | 70.27 % | 69.4796 % | fast_hot, extracted | met |
@@ -68,7 +68,7 @@ junctions, the area and the curves.
 | Regulated VOUT, lowest, 1.98 V, 10 uA | at least 2.85 | 2.99698 V | 2.99754 V | slow_cold, extracted | met |
 | Regulated VOUT, highest, 1.98 V, 10 uA | at most 3.3 | 3.05549 V | 3.05765 V | fast_hot, extracted | met |
 | Input current at no load, tt | at most 30 | 11.7003 uA | 13.4331 uA | tt, extracted | met |
-| Model against transistors, tt, 1.62 V, 100 uA | at most 50 | not built | 0.513882 mV | tt, model against extracted | met |
+| Model against transistors, tt, 1.62 V, 100 uA | at most 50 | not built | 0.416882 mV | tt, model against extracted | met |
 | Mean regulated VOUT, tt, 1.8 V, 100 uA | at least 2.85, at most 3.3 | 3.00566 V | 3.00486 V | tt, extracted | met |
 | Mean regulated VOUT, every corner | at least 2.85, at most 3.3 | 3.00281 V | 3.00212 V | slow_cold, extracted | met |
 | Failed checks of the logic bench (RTL against the model) | at most 0 | not built | 0 | RTL | met |
@@ -79,7 +79,7 @@ junctions, the area and the curves.
 | Efficiency at tt (stretch) | at least 65 | 75.3712 % | 73.9882 % | tt, extracted | stretch, met |
 | Ripple, 1.8 V, 100 uA (stretch) | at most 20 | 39.5696 mV | 40.889 mV | fast_hot, extracted | stretch, missed |
 
-The verdict of the d746b79 run is SIGNOFF OPEN: every failure stands on the pending list, and
+The verdict of the d49dfc2 run is SIGNOFF OPEN: every failure stands on the pending list, and
 `signoff/core.toml` ends SIGNOFF PASS. Besides the rows above, the project's own rows hold each
 block to its budget (comparator delay below 30 ns at 10 mV overdrive, non-overlap dead time 0.3
 to 3 ns, divider tap within 2% of a step in 20 ns, skip controller function), hold the model's
@@ -101,12 +101,14 @@ the tap (divider row), the drivers' output stage at a quarter width (the model's
 row), CMP sampled on the rising clock edge alone (logic bench), and the deep n-well left out under
 MNB (LVS, in `signoff/core.toml`).
 
-CI took 26.9 minutes on 8 cores. The aim is 30 minutes and the limit that the project keeps is 60.
-The c06e760 run of the README before this one took 42 minutes on a machine that ran the unchanged
-block decks 1.2 to 1.5 times slower, and a clean-clone run of c78b516 on another machine took 24.7
-minutes. The commit after d746b79 changes only documentation and the datasheet's generators: the
-datasheet with its tables and curves from this run, the results above, the design review and the
-records of the two sweeps outside CI.
+CI took 35.0 minutes on 8 cores. The aim is 30 minutes and the limit that the project keeps is 60.
+The run of d746b79 before it took 26.9 minutes with the same circuits and benches: its sign-off
+simulations took 1,469 s against 1,908 s here, and its fault runs 119 s against 166 s. d49dfc2
+changes only the model and no circuit deck, so the difference is put down to the machine; it was
+not traced further. The c06e760 run took 42 minutes on
+a machine that ran the unchanged block decks 1.2 to 1.5 times slower. The commit after d49dfc2
+changes only documentation: the datasheet's tables and curves and the model's records from this
+run, the results above and the design review.
 
 ## Drawn core
 
