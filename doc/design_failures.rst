@@ -389,3 +389,16 @@ comparator released inside that first packet, at 0.31 us, and the window still h
 well figure of 903 mV. Fix: ``light_trip`` reads the floor, the peak and the wells from the first
 restart after 1 us. The eight samples at fast_hot then read peaks of 3.024 to 3.101 V, which rise
 with the sample's offset, and wells of 240 to 267 mV.
+
+Model ripple from packets moved at the edge
+-------------------------------------------
+
+The model moved each transfer's whole packet onto the rail at the CLKG edge, so its ripple at tt
+was 43.1 mV against the transistors' 36.7 mV at 1.8 V and 100 uA, and 57.6 against 49.6 mV at
+1.98 V and 10 uA (model records of the run of d746b79). In the transistors the packet reaches the
+rail over about 15 ns while the load drains it. Fix: the rail receives each packet with the
+transfer loop's time constant, and the packet's elastance term loses the share that the late
+arrival takes from the mean, so the fitted output resistance still holds: 38.7 mV at 1.8 V and
+100 uA in the clean-clone CI run of d49dfc2. At 1.98 V and 10 uA the model stays at 57.0 mV,
+because there the transistors end each transfer in subthreshold and about 12% of the packet
+arrives during the following skip (design-review entry R23). That tail is not modelled.

@@ -267,8 +267,9 @@ says.
        rail during the skip, through the frozen transfer switch.
      - None on the rows; the model's ripple at 1.98 V is about 15% higher than the transistors'
      - None needed: every 1.98 V row is met, and by a hand estimate the charge above VIN +
-       abs(Vtp) alone (about 0.65 V on 29 pF each half-period at slow_cold) carries near 400 uA. The model delivers each whole packet with the transfer
-       loop's time constant, and the difference is stated with its records.
+       abs(Vtp) alone (about 0.65 V on 29 pF each half-period at slow_cold) carries near 400 uA.
+       The model delivers each whole packet with the transfer loop's time constant, and the
+       difference is stated with its records.
      - ``light`` waveforms of the clean-clone CI run of d746b79 at every corner; the model's
        ripple check at 1.98 V and 10 uA in ``doc/model_records``.
    * - S2

@@ -24,8 +24,8 @@ The rail receives ``(1 - reversion) q`` with that time constant, so VOUT rises b
 ``(1 - reversion) q (1 - exp(-t / tau)) / cload`` after the edge. The packet is taken against the
 level before the edge, and the elastance term is half the load's less the share of the mean that
 the late arrival takes, ``tau / T``, so the mean VOUT falls by exactly R_out times the load
-current. The form holds for cload much larger than cfly and for tau much shorter than T. Each transfer draws
-``2 q + ctop (V - VIN) + cbottom VIN + q_drive`` from VIN, spread over its half-period. Between
+current. The form holds for cload much larger than cfly and for tau much shorter than T. Each
+transfer draws ``2 q + ctop (V - VIN) + cbottom VIN + q_drive`` from VIN, spread over its half-period. Between
 edges VOUT droops with the sink (which falls to zero at 0 V, as in the benches) and the divider's
 VOUT / rdiv, in steps of ``timestep`` (1 ns).
 
@@ -233,8 +233,8 @@ Records
 ``make model-records`` runs the model bench at tt into ``build/model_records`` and then
 ``python3 -m model.records build/model_records doc/model_records``, which writes the CSV files in
 this folder with the parameters of that run (``parameters.csv``). The files here were written by
-``python3 -m model.records`` from the tt run of the table above, in the clone of that CI run. Each start-up begins with VOUT at 0 V and EN rising at 0.3 us,
-regulated at VIN 1.62 V and 100 uA, and its final value is the mean over the last quarter of the
+``python3 -m model.records`` from the tt run of the table above, in the clone of that CI run.
+Each start-up begins with VOUT at 0 V and EN rising at 0.3 us, regulated at VIN 1.62 V and 100 uA, and its final value is the mean over the last quarter of the
 run. The duty records start near the trip level and are read over whole regulation periods
 (SKIP falling to SKIP falling) from 20 us to 120 us.
 
@@ -288,9 +288,9 @@ The duty agrees within 1% at both points. At 1.8 V and 100 uA the model's ripple
 than the transistors'. At 1.98 V and 10 uA it is 15% higher, because the transistors' transfer
 ends in subthreshold there: MPA's drive at the end of a transfer, VOUT - VIN, is below its
 threshold with its body at NW, so the plate still stands 74 to 81 mV above VOUT 45 ns after the
-edge, and about 12% of the packet (read from the slope of VOUT) reaches the rail through the frozen switch during the skip
-that follows. The model delivers each whole packet with the transfer loop's time constant. Before
+edge, and about 12% of the packet (read from the slope of VOUT) reaches the rail through the
+frozen switch during the skip that follows. The model delivers each whole packet with the transfer loop's time constant. Before
 the packets were spread over that time constant (commit d746b79 and earlier) the model moved each
-packet at the edge, and its ripple was 17% higher at both points (43.1 and 57.6 mV). Its start-up
+packet at the edge, and its ripple was 16 to 17% higher at both points (43.1 and 57.6 mV). Its start-up
 into 500 pF is 21% faster than the transistors', because it leaves out the supply ramp, the
 auxiliary pump's first cycles and the start-up switches' share of the first transfers.
