@@ -402,3 +402,18 @@ arrival takes from the mean, so the fitted output resistance still holds: 38.7 m
 100 uA in the clean-clone CI run of d49dfc2. At 1.98 V and 10 uA the model stays at 57.0 mV,
 because there the transistors end each transfer in subthreshold and about 12% of the packet
 arrives during the following skip (design-review entry R23). That tail is not modelled.
+
+Power-up junction figures limited to the drawn core
+---------------------------------------------------
+
+The power-up junction figures in the README, the datasheet and the reason of
+well_forward_startup on the pending list were stated for "the core", and they come from the
+junctions that ``measure/figures.py`` lists, which are the drawn core's alone. The start-up
+block also has p+ diffusions in NW: the drain at VIN of the NW hold device ``xhold_out`` (body
+NW), through which NW is charged while it lags VIN, and the p+ on ``na`` and ``nb`` of the pass
+devices ``xtpa`` and ``xtpb``. They forward-bias while VIN ramps. A whole-circuit run outside the
+project's benches (every node at 0 V, EN tied to VIN, extracted core) put them above the row's
+300 mV at fast_cold, slow_cold and tt. No bench of the project measures them, so no figure of
+theirs is given here. Cause: the figures did not say which junctions they cover. Fix: the
+documents name the drawn core beside the figure, and state that the start-up block's p+ in NW is
+not in it and fails the row with EN tied to VIN. Not done: a bench that measures those junctions.

@@ -272,6 +272,12 @@ says.
        difference is stated with its records.
      - ``light`` waveforms of the clean-clone CI run of d746b79 at every corner; the model's
        ripple check at 1.98 V and 10 uA in ``doc/model_records``.
+   * - R24
+     - Power-up junction figures cover only the drawn core; the start-up block's p+ in NW
+       (``xhold_out``'s drain, ``xtpa``, ``xtpb``) forward-biases during the VIN ramp.
+     - Understated injection
+     - Documents name the drawn core; no bench measures these.
+     - Not yet run.
    * - S2
      - Pre-charging VOUT to VIN saves under 3 us of the slew-limited start-up at slow_cold.
      - Risk to startup_time's margin

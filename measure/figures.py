@@ -3,8 +3,9 @@ import numpy as np
 from . import MeasureError
 from .waves import average, crossings, integral
 
-# forward bias is V(anode) - V(cathode) for each well junction of the core; "ground" is VSS, the
-# body of the small nmos on GA, GB, BX, BY, BZA and BZB
+# forward bias is V(anode) - V(cathode) for each well junction of the drawn core; "ground" is VSS,
+# the body of the small nmos on GA, GB, BX, BY, BZA and BZB. The start-up block's p+ in NW (the
+# NW hold device's drain at VIN, the pass devices on na and nb) is not in the list.
 JUNCTIONS = [
     ("pwa", "va"), ("pwa", "vin"), ("pwb", "vb"), ("pwb", "vin"),
     ("ground", "ga"), ("ground", "gb"), ("ground", "bx"), ("ground", "by"), ("ground", "bza"), ("ground", "bzb"),
