@@ -143,12 +143,12 @@ Power-up junctions
 
 The table above gives, for each well junction of the drawn core, its worst forward bias in the
 ``startup`` run (every node at 0 V, VIN ramped in 100 ns, then EN) and the whole time it spends
-above 0.5 V, at each corner. The start-up block's p+ in NW (the drain at VIN of the NW hold
-device, and the pass devices on na and nb) are not in that figure. They also forward-bias while
-VIN ramps, and with EN tied to VIN they fail the row. The n+ plates in their isolated p-wells inject electrons that the
-deep n-well at VIN collects, and the p+ junctions in NW inject holes that the substrate collects.
-The row well_forward_startup (300 mV at most) is not met, and is on the pending list with four
-recorded attempts: the cure needs a start-up sequence that primes the auxiliary pump, the bulk
+above 0.5 V, at each corner. The start-up block's p+ in NW (the drain at VIN of the NW hold device,
+and the pass devices on na and nb) are not in the table. They also forward-bias while VIN ramps, and
+with EN tied to VIN they fail the row. The n+ plates in their isolated p-wells inject electrons that
+the deep n-well at VIN collects, and the p+ junctions in NW inject holes that the substrate
+collects. The row well_forward_startup (300 mV at most) is not met, and is on the pending list with
+four recorded attempts: the cure needs a start-up sequence that primes the auxiliary pump, the bulk
 doubler, NW and the p-wells before the main plates first boost.
 
 After a long disable from a charged rail (the ``reenable`` bench) the worst junction is VA over
@@ -219,8 +219,8 @@ Area
 Limits not met
 --------------
 
-Two of the project's own rows, both on the forward bias of the core's wells, are not met and
-stand on the pending list with their attempts: well_forward_startup (power-up, 0.80 V at
-slow_cold on the drawn core) and well_forward_reenable (re-enable after a long disable, 1.14 V at fast_cold). Every
+Two of the project's own rows, both on the forward bias of the core's wells, are not met and stand
+on the pending list with their attempts: well_forward_startup (power-up, 0.80 V at slow_cold on the
+drawn core) and well_forward_reenable (re-enable after a long disable, 1.14 V at fast_cold). Every
 row of the specification is met except the stretch row on ripple (40.9 mV against 20 mV at
 fast_hot), which gates nothing.

@@ -81,20 +81,20 @@ junctions, the area and the curves.
 
 The verdict of the d49dfc2 run is SIGNOFF OPEN: every failure stands on the pending list, and
 `signoff/core.toml` ends SIGNOFF PASS. Besides the rows above, the project's own rows hold each
-block to its budget (comparator delay below 30 ns at 10 mV overdrive, non-overlap dead time 0.3
-to 3 ns, divider tap within 2% of a step in 20 ns, skip controller function), hold the model's
-floor and the switch loops that it reads to their budgets, prove the skip controller's cells
-equal to its RTL, and hold every well junction of the drawn core below 300 mV of forward bias. Two well
-rows are not met, and both stand on the pending list with their attempts. At power-up the worst
-junction of the drawn core reaches 0.80 V at slow_cold (VIN ramped in 100 ns, then EN): VB rises
-above NW during the supply ramp, VA above NW at the first boost, and the main p-wells lag the first
-plate falls. The start-up block's p+ in NW (the drain at VIN of the NW hold device, and the pass
-devices on na and nb) are not in that figure. They also forward-bias while VIN ramps, and with EN
-tied to VIN they fail the row. After a long disable from a charged
-rail (`reenable`) it reaches 0.86 to 1.14 V (worst fast_cold), because nothing holds NW at or above VOUT while EN is low
-and the first boost finds NW below the plates. Both need a start-up sequence that primes the
-auxiliary pump, the bulk doubler and the wells before the first boost. After each restart at
-light load the worst junction stays at 274 mV (fast_cold), and at no load at 165 mV (tt).
+block to its budget (comparator delay below 30 ns at 10 mV overdrive, non-overlap dead time 0.3 to 3
+ns, divider tap within 2% of a step in 20 ns, skip controller function), hold the model's floor and
+the switch loops that it reads to their budgets, prove the skip controller's cells equal to its RTL,
+and hold every well junction of the drawn core below 300 mV of forward bias. Two well rows are not
+met, and both stand on the pending list with their attempts. At power-up the worst junction of the
+drawn core reaches 0.80 V at slow_cold (VIN ramped in 100 ns, then EN): VB rises above NW during the
+supply ramp, VA above NW at the first boost, and the main p-wells lag the first plate falls. The
+start-up block's p+ in NW (the drain at VIN of the NW hold device, and the pass devices on na and
+nb) are not in that figure. They also forward-bias while VIN ramps, and with EN tied to VIN they
+fail the row. After a long disable from a charged rail (`reenable`) it reaches 0.86 to 1.14 V (worst
+fast_cold), because nothing holds NW at or above VOUT while EN is low and the first boost finds NW
+below the plates. Both need a start-up sequence that primes the auxiliary pump, the bulk doubler and
+the wells before the first boost. After each restart at light load the worst junction stays at 274
+mV (fast_cold), and at no load at 165 mV (tt).
 
 The regulated floor and peak are also run with 8 fixed-seed mismatch samples on `light_trip`, a
 light-load run started just below the trip level and read from the first restart after 1 us:
